@@ -1,0 +1,30 @@
+# wakdet build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := wakdet_gain wakdet_cmbias wakdet_short wakdet_rect_core wakdet_rect_in \
+         wakdet_det_load wakdet_ptat wakdet_dac5 wakdet_comp
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+
+.PHONY: all netlist rtl clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# netlist one leaf; the top level of a leaf is written as a subcircuit
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/netlist $<
+	@test -s $@
+
+rtl: build/rtl/wakdet_cal_cosim.vvp
+
+# the logic as ngspice runs it through d_cosim
+build/rtl/wakdet_cal_cosim.vvp: rtl/wakdet_cal.sv benches/wakdet_cal_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s wakdet_cal_cosim -o $@ $^
+
+clean:
+	rm -rf build

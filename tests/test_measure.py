@@ -1,0 +1,179 @@
+"""Tests of the bench measurements"""
+
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+def write_table(folder, name, columns):
+    names = list(columns)
+    data = np.column_stack([columns[key] for key in names])
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+    return path
+
+
+class Crossing(unittest.TestCase):
+    def test_ramp_crossing_time(self):
+        time = np.linspace(0, 10e-6, 1001)
+        value = time / 10e-6
+        self.assertAlmostEqual(measure.crossing(time, value, 0.25, "rise") * 1e6, 2.5, places=6)
+
+    def test_edge_is_not_swapped(self):
+        time = np.linspace(0, 4e-6, 4001)
+        value = np.where((time > 1e-6) & (time < 3e-6), 1.0, 0.0)
+        rise = measure.crossing(time, value, 0.5, "rise")
+        fall = measure.crossing(time, value, 0.5, "fall")
+        self.assertAlmostEqual(rise * 1e6, 1.0, delta=2e-3)
+        self.assertAlmostEqual(fall * 1e6, 3.0, delta=2e-3)
+
+    def test_after_skips_earlier_edge(self):
+        time = np.linspace(0, 4e-6, 4001)
+        value = np.sin(2 * math.pi * 1e6 * time)
+        self.assertAlmostEqual(measure.crossing(time, value, 0, "rise", after=0.5e-6) * 1e6, 1.0, delta=2e-3)
+
+    def test_no_crossing_fails(self):
+        time = np.linspace(0, 1e-6, 11)
+        with self.assertRaises(measure.MeasureError):
+            measure.crossing(time, np.zeros(11), 0.5, "rise")
+        with self.assertRaises(measure.MeasureError):
+            measure.crossing(time, np.zeros(11), 0.5, "up")
+
+
+class Settling(unittest.TestCase):
+    def test_first_order_step(self):
+        tau = 0.8e-6
+        time = np.linspace(0, 20e-6, 200001)
+        value = 0.1 + 0.3 * (1 - np.exp(-np.maximum(time - 2e-6, 0) / tau))
+        settle = measure.settle_time(time, value, 2e-6, 0.4, 0.03)
+        self.assertAlmostEqual(settle / tau, math.log(10), delta=2e-3)
+
+    def test_overshoot_counts(self):
+        time = np.linspace(0, 10e-6, 10001)
+        value = np.where(time < 1e-6, 0.0, 1.0)
+        value = np.where((time > 4e-6) & (time < 5e-6), 1.5, value)
+        self.assertAlmostEqual(measure.settle_time(time, value, 1e-6, 1.0, 0.1) * 1e6, 4.0, delta=2e-3)
+
+    def test_unsettled_record_fails(self):
+        time = np.linspace(0, 1e-6, 101)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(time, time * 1e6, 0, 2.0, 0.1)
+
+
+class Tones(unittest.TestCase):
+    def test_amplitude_of_each_line(self):
+        time = np.linspace(0, 10e-6, 100001)
+        value = 0.5 + 3e-3 * np.sin(2 * math.pi * 1.2e6 * time) + 1e-3 * np.cos(2 * math.pi * 4.8e6 * time)
+        self.assertAlmostEqual(measure.tone_amplitude(time, value, 1.2e6, 1e-6, 9e-6), 3e-3, delta=2e-5)
+        self.assertAlmostEqual(measure.tone_amplitude(time, value, 4.8e6, 1e-6, 9e-6, base=1.2e6), 1e-3, delta=2e-5)
+        self.assertLess(measure.tone_amplitude(time, value, 2.4e6, 1e-6, 9e-6, base=1.2e6), 2e-5)
+
+    def test_mean_and_peak_to_peak(self):
+        time = np.linspace(0, 5e-6, 50001)
+        value = 0.2 + 0.01 * np.sin(2 * math.pi * 1.2e6 * time)
+        self.assertAlmostEqual(measure.window_mean(time, value, 0, 2.5e-6), 0.2, delta=1e-5)
+        self.assertAlmostEqual(measure.peak_to_peak(time, value, 0, 5e-6), 0.02, delta=1e-5)
+
+
+class Tables(unittest.TestCase):
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table("/nonexistent/channel.txt", ["time"])
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "t.txt")
+            with open(path, "w") as handle:
+                handle.write("time v(a)\n0 1\n1e-9 x\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_table(path, ["time", "v(a)"])
+
+    def test_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_table(folder, "t.txt", {"time": np.arange(3.0), "v(a)": np.ones(3)})
+            with self.assertRaises(measure.MeasureError):
+                measure.read_table(path, ["time", "v(b)"])
+
+
+def channel_record(busy_rise, busy_early=False, tone_start=17e-6):
+    """A channel record: SAR from 10.5 us, held code 11, tone at tone_start."""
+    vdd = 1.8
+    time = np.arange(0, 28e-6, 5e-9)
+    code = np.zeros(len(time), dtype=int)
+    sar = time >= 10.5e-6
+    code[sar] = 15
+    code[time >= 15.5e-6] = 11
+    busy = np.where(time >= busy_rise, vdd, 0.0)
+    if busy_early:
+        busy = np.where((time > 16e-6) & (time < 16.5e-6), vdd, busy)
+    tone = np.where(time >= tone_start, 0.02 * np.sin(2 * math.pi * 1.2e6 * (time - tone_start)), 0.0)
+    vdet = 0.15 + np.where(time >= tone_start, 0.05 * (1 - np.exp(-(time - tone_start) / 1e-6)), 0.0)
+    columns = {"time": time, "v(vdet)": vdet, "v(busy)": busy, "idd": np.full(len(time), 150e-6),
+               "v(xdut.xanalog.tap8)": np.full(len(time), 0.149), "tone": tone}
+    for bit in range(5):
+        columns[f"v(code{bit})"] = np.where((code >> bit) & 1, vdd, 0.0)
+    return columns
+
+
+class Channel(unittest.TestCase):
+    def run_channel(self, columns, bench="channel"):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "channel.txt", columns)
+            os.environ["SIGNOFF_DIR"] = folder
+            os.environ["SIGNOFF_VDD"] = "1.8"
+            from io import StringIO
+            from contextlib import redirect_stdout, redirect_stderr
+            out = StringIO()
+            with redirect_stdout(out), redirect_stderr(StringIO()):
+                status = measure.main(["measure.py", bench])
+        figures = {}
+        for line in out.getvalue().splitlines():
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+        return status, figures
+
+    def test_known_record(self):
+        status, figures = self.run_channel(channel_record(busy_rise=19.5e-6))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["detect_us"], 2.5, delta=0.01)
+        self.assertAlmostEqual(figures["settle_us"], math.log(10), delta=0.02)
+        self.assertEqual(figures["held_code"], 11)
+        self.assertEqual(figures["sar_code_1"], 15)
+        self.assertAlmostEqual(figures["idd_ua"], 150, delta=0.01)
+        self.assertAlmostEqual(figures["vdet_tap8_mv_at_sar"], 1.0, delta=0.01)
+
+    def test_busy_without_tone_fails(self):
+        status, _ = self.run_channel(channel_record(busy_rise=19.5e-6, busy_early=True))
+        self.assertEqual(status, 1)
+
+    def test_no_busy_fails(self):
+        status, _ = self.run_channel(channel_record(busy_rise=30e-6))
+        self.assertEqual(status, 1)
+
+    def test_tone_from_enable(self):
+        status, figures = self.run_channel(channel_record(busy_rise=16.5e-6, tone_start=0.0), "channel_pre")
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["busy_end"], 1)
+        self.assertEqual(figures["held_code"], 11)
+
+    def test_missing_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            os.environ["SIGNOFF_DIR"] = folder
+            os.environ["SIGNOFF_VDD"] = "1.8"
+            from io import StringIO
+            from contextlib import redirect_stderr
+            with redirect_stderr(StringIO()):
+                self.assertEqual(measure.main(["measure.py", "channel"]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
