@@ -175,7 +175,92 @@ def channel_pre(folder, vdd):
     report("busy_end", float(np.all(logic_level(busy[time >= end], vdd))))
 
 
-BENCHES = {"channel": channel, "channel_pre": channel_pre}
+SWEEP_STEPS_MV = [5, 7, 10, 14, 20, 28, 35, 42, 50]
+
+
+def sweep(folder, vdd):
+    """vdet at each amplitude step, its rise and least step, and the I0 law."""
+    table = read_table(os.path.join(folder, "sweep.txt"), ["time", "v(vdet)", "v(level)", "v(xdut.g_ip)"])
+    time, vdet, level = table["time"], table["v(vdet)"], table["v(level)"]
+    steps = [(0.0, 5.95e-6)] + [(amplitude, 10.95e-6 + 5e-6 * index) for index, amplitude in enumerate(SWEEP_STEPS_MV)]
+    values = []
+    gates = []
+    for amplitude, end in steps:
+        start = end - 3 / IF_HZ
+        held = window_mean(time, level, start, end)
+        if abs(held - amplitude * 1e-3) > 1e-5:
+            raise MeasureError(f"level {held:g} where {amplitude} mV was expected")
+        values.append(window_mean(time, vdet, start, end))
+        gates.append(tone_amplitude(time, table["v(xdut.g_ip)"], IF_HZ, start, end))
+    for amplitude, value in zip([0] + SWEEP_STEPS_MV, values):
+        report(f"vdet_{amplitude}mv_mv", 1e3 * value)
+    report("rise_mv", 1e3 * (values[-1] - values[1]))
+    report("least_step_mv", 1e3 * min(np.diff(values[1:])))
+
+    # exponential law: n*V_T from the 5 mV step, then the 20 mV step against I0
+    floor = values[0]
+    small = (values[1] - floor) / floor
+    if small <= 0:
+        raise MeasureError("no rise at 5 mV")
+    slope = gates[1] / (2 * math.sqrt(small))
+    report("nvt_mv", 1e3 * slope)
+    report("gate_20mv_mv", 1e3 * gates[5])
+    law = floor * (np.i0(gates[5] / slope) - 1)
+    report("conversion_20mv_ratio", (values[5] - floor) / law)
+
+
+def ripple(folder, vdd):
+    """Peak-to-peak ripple and its IF lines as a share of the output step."""
+    table = read_table(os.path.join(folder, "ripple.txt"), ["time", "v(vdet)", "tone"])
+    time, vdet = table["time"], table["v(vdet)"]
+    tone_on = np.nonzero(np.abs(table["tone"]) > 1e-5)[0]
+    if len(tone_on) == 0:
+        raise MeasureError("no tone in the record")
+    tone_start = time[tone_on[0]]
+    start, stop = time[-1] - 3 / IF_HZ, time[-1]
+    step = window_mean(time, vdet, start, stop) - window_mean(time, vdet, tone_start - 1e-6, tone_start)
+    if step <= 0:
+        raise MeasureError("vdet did not rise with the tone")
+    report("step_mv", 1e3 * step)
+    report("ripple_pct", 100 * peak_to_peak(time, vdet, start, stop) / step)
+    for multiple, name in ((1, "if"), (2, "2if"), (4, "4if")):
+        line = tone_amplitude(time, vdet, multiple * IF_HZ, start, stop, base=IF_HZ)
+        report(f"line_{name}_pct", 100 * line / step)
+
+
+BIAS_NODES = ["vgb", "g_ip", "g_in", "g_qp", "g_qn", "vbn", "vbp", "gi_p", "gi_n", "gq_p", "gq_n"]
+
+
+def worst_settling(time, traces, start, tail):
+    """Latest 1% settling after start among traces, each against its mean over tail."""
+    worst_name, worst = None, -1.0
+    for name, value in traces.items():
+        final = window_mean(time, value, time[-1] - tail, time[-1])
+        settle = settle_time(time, value, start, final, 0.01 * abs(final))
+        if settle > worst:
+            worst_name, worst = name, settle
+    return worst_name, worst
+
+
+def bias(folder, vdd):
+    """1% settling of every bias after the enable edge."""
+    columns = ["time", "v(en)", "v(vdet)"] + [f"v(xdut.{node})" for node in BIAS_NODES]
+    table = read_table(os.path.join(folder, "bias.txt"), columns)
+    time = table["time"]
+    enable = crossing(time, table["v(en)"], vdd / 2, "rise")
+    traces = {node: table[f"v(xdut.{node})"] for node in BIAS_NODES}
+    for node, value in traces.items():
+        final = window_mean(time, value, time[-1] - 0.5e-6, time[-1])
+        report(f"{node}_v", final)
+        report(f"{node}_settle_us", 1e6 * settle_time(time, value, enable, final, 0.01 * abs(final)))
+    name, worst = worst_settling(time, traces, enable, 0.5e-6)
+    print(f"slowest bias: {name}")
+    report("settle_us", 1e6 * worst)
+    vdet_final = window_mean(time, table["v(vdet)"], time[-1] - 0.5e-6, time[-1])
+    report("vdet_settle_us", 1e6 * settle_time(time, table["v(vdet)"], enable, vdet_final, 0.01 * abs(vdet_final)))
+
+
+BENCHES = {"channel": channel, "channel_pre": channel_pre, "sweep": sweep, "ripple": ripple, "bias": bias}
 
 
 def main(argv):

@@ -175,5 +175,93 @@ class Channel(unittest.TestCase):
                 self.assertEqual(measure.main(["measure.py", "channel"]), 1)
 
 
+def run_bench(bench, name, columns):
+    from io import StringIO
+    from contextlib import redirect_stdout, redirect_stderr
+    with tempfile.TemporaryDirectory() as folder:
+        write_table(folder, name, columns)
+        os.environ["SIGNOFF_DIR"] = folder
+        os.environ["SIGNOFF_VDD"] = "1.8"
+        out = StringIO()
+        with redirect_stdout(out), redirect_stderr(StringIO()):
+            status = measure.main(["measure.py", bench])
+    figures = {}
+    for line in out.getvalue().splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return status, figures
+
+
+class Ripple(unittest.TestCase):
+    def test_known_ripple(self):
+        time = np.arange(0, 13e-6, 2e-9)
+        on = time >= 4e-6
+        vdet = 0.15 + np.where(on, 0.1 + 0.5e-3 * np.sin(2 * math.pi * 2.4e6 * time), 0.0)
+        tone = np.where(on, 0.02 * np.sin(2 * math.pi * 1.2e6 * time), 0.0)
+        status, figures = run_bench("ripple", "ripple.txt", {"time": time, "v(vdet)": vdet, "tone": tone})
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["step_mv"], 100, delta=0.1)
+        self.assertAlmostEqual(figures["ripple_pct"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["line_2if_pct"], 0.5, delta=0.01)
+        self.assertLess(figures["line_if_pct"], 0.01)
+
+    def test_falling_output_fails(self):
+        time = np.arange(0, 13e-6, 2e-9)
+        on = time >= 4e-6
+        vdet = 0.15 - np.where(on, 0.05, 0.0)
+        tone = np.where(on, 0.02 * np.sin(2 * math.pi * 1.2e6 * time), 0.0)
+        status, _ = run_bench("ripple", "ripple.txt", {"time": time, "v(vdet)": vdet, "tone": tone})
+        self.assertEqual(status, 1)
+
+
+class Sweep(unittest.TestCase):
+    def record(self, compression):
+        time = np.arange(0, 51e-6, 5e-9)
+        level = np.zeros(len(time))
+        for index, amplitude in enumerate(measure.SWEEP_STEPS_MV):
+            level[time >= 6e-6 + 5e-6 * index] = amplitude * 1e-3
+        gate = 2.0 * level
+        x = gate / 0.034
+        vdet = 0.15 * (1 + compression * (np.i0(x) - 1))
+        g_ip = 0.4 + gate * np.sin(2 * math.pi * 1.2e6 * time)
+        return {"time": time, "v(vdet)": vdet, "v(level)": level, "v(xdut.g_ip)": g_ip}
+
+    def test_exponential_law(self):
+        status, figures = run_bench("sweep", "sweep.txt", self.record(1.0))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["nvt_mv"], 34, delta=1)
+        self.assertAlmostEqual(figures["conversion_20mv_ratio"], 1.0, delta=0.05)
+        expected = 150 * (np.i0(0.1 / 0.034) - np.i0(0.01 / 0.034))
+        self.assertAlmostEqual(figures["rise_mv"], expected, delta=0.5)
+        self.assertGreater(figures["least_step_mv"], 0)
+
+    def test_falling_step_is_seen(self):
+        columns = self.record(1.0)
+        time = columns["time"]
+        dip = (time >= 41e-6) & (time < 46e-6)
+        columns["v(vdet)"] = np.where(dip, columns["v(vdet)"] - 0.2, columns["v(vdet)"])
+        status, figures = run_bench("sweep", "sweep.txt", columns)
+        self.assertEqual(status, 0)
+        self.assertLess(figures["least_step_mv"], 0)
+
+    def test_wrong_steps_fail(self):
+        columns = self.record(1.0)
+        columns["v(level)"] = columns["v(level)"] * 2
+        status, _ = run_bench("sweep", "sweep.txt", columns)
+        self.assertEqual(status, 1)
+
+
+class Bias(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        time = np.linspace(0, 8e-6, 8001)
+        fast = 0.5 * (1 - np.exp(-np.maximum(time - 1e-6, 0) / 0.2e-6))
+        slow = 0.5 * (1 - np.exp(-np.maximum(time - 1e-6, 0) / 0.4e-6))
+        for traces in ({"fast": fast, "slow": slow}, {"slow": slow, "fast": fast}):
+            name, worst = measure.worst_settling(time, traces, 1e-6, 0.5e-6)
+            self.assertEqual(name, "slow")
+            self.assertAlmostEqual(worst / 0.4e-6, math.log(100), delta=0.02)
+
+
 if __name__ == "__main__":
     unittest.main()

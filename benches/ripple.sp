@@ -1,0 +1,27 @@
+wakdet ripple bench
+* gain, rectifier and load with 2 degrees of I/Q phase error
+
+.param amp=0.02
+.param t_en=0.5u
+.param t_tone=4u
+.param phase_error=2
+.param fif=1.2e6
+.param vcm={vdd/2}
+.include spice/wakdet_analog.sp
+
+vdd vdd 0 {vdd}
+.func tone_level(t) {amp*min(max((t - t_tone)/100n, 0), 1)}
+.include benches/tone.inc
+.include benches/controls.inc
+
+.tran 2n 13u 0 2n
+
+.control
+save v(vdet) v(ip_s) v(in_s)
+run
+let tone = v(ip_s) - v(in_s)
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.txt v(vdet) tone
+.endc
+.end
