@@ -28,3 +28,7 @@ build/rtl/wakdet_cal_cosim.vvp: rtl/wakdet_cal.sv benches/wakdet_cal_cosim.sv
 
 clean:
 	rm -rf build
+
+.PHONY: test
+test:
+	bash tests/check.sh

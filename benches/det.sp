@@ -11,6 +11,12 @@ wakdet rectifier chain bench
 .param t_high=44u
 .param t_stop=64u
 .param t_step=10u
+.csparam fif={fif}
+.csparam dv={dv}
+.csparam t_low={t_low}
+.csparam t_high={t_high}
+.csparam t_stop={t_stop}
+.csparam t_step={t_step}
 
 * Scale the drive with absolute temperature so x lands near its target at every corner.
 * 40 mV is n*V_T of the rectifier unit at 27 C, and 0.87 is the loss from C_c to the gate.
@@ -88,11 +94,10 @@ set num_threads=1
 * fit the load's two poles from one low-frequency point
 echo "det: ac fit of the load"
 alter @iac[acmag] = 1
-ac lin 1 10 10
-let h0 = real(v(vdet_s))
-ac lin 1 50k 50k
-let w = 2*pi*50e3
-let hinv = h0/v(vdet_s)
+ac dec 1 10 10k
+let h0 = real(v(vdet_s)[0])
+let w = 2*pi*10e3
+let hinv = h0/v(vdet_s)[3]
 let a1 = imag(hinv)/w
 let a2 = (1 - real(hinv))/(w*w)
 let disc = a1*a1 - 4*a2
@@ -110,43 +115,50 @@ print tap_kohm
 
 echo "det: transient, enable then two tones"
 save v(vdet) v(tap8) v(g_ip) v(g_in) v(g_qp) v(g_qn) v(vgb) v(vt) i(vmu) i(vmd) v(vdet_s)
-tran 5n {t_stop} 0 10n
+tran 5n $&t_stop 0 10n
 
 * settle of the load copy after its current step
-meas tran vstep0 find v(vdet_s) at={t_step - 0.1u}
-meas tran vstep1 avg v(vdet_s) from={t_step + 18u} to={t_step + 20u}
+let tpoint = t_step - 0.1u
+meas tran vstep0 find v(vdet_s) at=$&tpoint
+let tbeg = t_step + 18u
+let tend = t_step + 20u
+meas tran vstep1 avg v(vdet_s) from=$&tbeg to=$&tend
 let vstep90 = vstep0 + 0.9*(vstep1 - vstep0)
 meas tran tcross when v(vdet_s)=vstep90 rise=1
-let settle_us = (tcross - {t_step})*1e6
+let settle_us = (tcross - t_step)*1e6
 print settle_us
 
 * no-tone level and slope over five IF periods
-let tw = 5/{fif}
-meas tran vdet0 avg v(vdet) from={t_low - 0.1u - tw} to={t_low - 0.1u}
-meas tran vrep0 avg v(tap8) from={t_low - 0.1u - tw} to={t_low - 0.1u}
-meas tran iup avg i(vmu) from={t_low - 0.1u - tw} to={t_low - 0.1u}
-meas tran idn avg i(vmd) from={t_low - 0.1u - tw} to={t_low - 0.1u}
-meas tran vt avg v(vt) from={t_low - 0.1u - tw} to={t_low - 0.1u}
-let nvt_mv = 1000*2*{dv}/ln(iup/idn)
+let tw = 5/fif
+let tend = t_low - 0.1u
+let tbeg = tend - tw
+meas tran vdet0 avg v(vdet) from=$&tbeg to=$&tend
+meas tran vrep0 avg v(tap8) from=$&tbeg to=$&tend
+meas tran iup avg i(vmu) from=$&tbeg to=$&tend
+meas tran idn avg i(vmd) from=$&tbeg to=$&tend
+meas tran vt avg v(vt) from=$&tbeg to=$&tend
+let nvt_mv = 1000*2*dv/ln(iup/idn)
 let n_slope = nvt_mv/(1000*vt)
 let vl_mv = 1000*vdet0
 let vdet0_mv = 1000*vdet0
 print vl_mv nvt_mv n_slope
 
 * each tone, settled over the last five IF periods of its segment
+let segment = 0
 foreach tone low high
-  if $tone eq 'low'
-    let tend = {t_high} - 0.1u
+  let segment = segment + 1
+  if segment = 1
+    let tend = t_high - 0.1u
   else
-    let tend = {t_stop} - 0.1u
+    let tend = t_stop - 0.1u
   end
   let tbeg = tend - tw
-  meas tran vdet_t avg v(vdet) from=tbeg to=tend
-  meas tran vrep_t avg v(tap8) from=tbeg to=tend
-  meas tran pp_ip pp v(g_ip) from=tbeg to=tend
-  meas tran pp_in pp v(g_in) from=tbeg to=tend
-  meas tran pp_qp pp v(g_qp) from=tbeg to=tend
-  meas tran pp_qn pp v(g_qn) from=tbeg to=tend
+  meas tran vdet_t avg v(vdet) from=$&tbeg to=$&tend
+  meas tran vrep_t avg v(tap8) from=$&tbeg to=$&tend
+  meas tran pp_ip pp v(g_ip) from=$&tbeg to=$&tend
+  meas tran pp_in pp v(g_in) from=$&tbeg to=$&tend
+  meas tran pp_qp pp v(g_qp) from=$&tbeg to=$&tend
+  meas tran pp_qn pp v(g_qn) from=$&tbeg to=$&tend
   let gate = (pp_ip + pp_in + pp_qp + pp_qn)/8
   let x = 1000*gate/nvt_mv
   let bessel = 1
@@ -158,7 +170,6 @@ foreach tone low high
     let k = k + 1
   end
   let conv = (vdet_t - vdet0)/(vdet0*(bessel - 1))
-  echo "vdet_{$tone}_mv = $&vdet_t" 
   let vdet_mv = 1000*vdet_t
   let vrep_mv = 1000*vrep_t
   let gate_mv = 1000*gate

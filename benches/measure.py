@@ -260,7 +260,29 @@ def bias(folder, vdd):
     report("vdet_settle_us", 1e6 * settle_time(time, table["v(vdet)"], enable, vdet_final, 0.01 * abs(vdet_final)))
 
 
-BENCHES = {"channel": channel, "channel_pre": channel_pre, "sweep": sweep, "ripple": ripple, "bias": bias}
+def flag(folder, vdd):
+    """Tone level in dBmV at which busy rises on the rising ramp."""
+    table = read_table(os.path.join(folder, "flag.txt"), ["time", "v(vdet)", "v(busy)", "tone"] + CODE_COLUMNS)
+    time, busy, tone = table["time"], table["v(busy)"], table["tone"]
+    tone_on = np.nonzero(np.abs(tone) > 1e-5)[0]
+    if len(tone_on) == 0:
+        raise MeasureError("no tone in the record")
+    tone_start = time[tone_on[0]]
+    if np.any(logic_level(busy[time < tone_start], vdd)):
+        raise MeasureError("busy is high before the tone")
+    report("held_code", code_at(table, tone_start, vdd))
+    rise = crossing(time, busy, vdd / 2, "rise", after=tone_start)
+
+    # envelope over the IF period before the rise
+    period = 1 / IF_HZ
+    if rise - period < tone_start:
+        raise MeasureError("busy rose within one IF period of the tone")
+    level = tone_amplitude(time, tone, IF_HZ, rise - period, rise)
+    report("level_mv", 1e3 * level)
+    report("level_dbmv", 20 * math.log10(level * 1e3))
+
+
+BENCHES = {"flag": flag, "channel": channel, "channel_pre": channel_pre, "sweep": sweep, "ripple": ripple, "bias": bias}
 
 
 def main(argv):

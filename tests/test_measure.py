@@ -263,5 +263,35 @@ class Bias(unittest.TestCase):
             self.assertAlmostEqual(worst / 0.4e-6, math.log(100), delta=0.02)
 
 
+class Flag(unittest.TestCase):
+    def record(self, rise, early=False):
+        vdd = 1.8
+        time = np.arange(0, 57e-6, 5e-9)
+        level = np.where(time >= 17e-6, 5e-3 * 10 ** (0.3e6 * np.maximum(time - 17e-6, 0) / 20), 0.0)
+        tone = level * np.sin(2 * math.pi * 1.2e6 * (time - 17e-6))
+        busy = np.where(time >= rise, vdd, 0.0)
+        if early:
+            busy = np.where((time > 16e-6) & (time < 16.2e-6), vdd, busy)
+        columns = {"time": time, "v(vdet)": np.full(len(time), 0.15), "v(busy)": busy, "tone": tone}
+        for bit in range(5):
+            columns[f"v(code{bit})"] = np.full(len(time), vdd if (11 >> bit) & 1 else 0.0)
+        return columns
+
+    def test_level_at_rise(self):
+        status, figures = run_bench("flag", "flag.txt", self.record(rise=37e-6))
+        self.assertEqual(status, 0)
+        expected = 20 * math.log10(5) + 0.3 * (37 - 17 - 0.5 / 1.2)
+        self.assertAlmostEqual(figures["level_dbmv"], expected, delta=0.05)
+        self.assertEqual(figures["held_code"], 11)
+
+    def test_busy_before_tone_fails(self):
+        status, _ = run_bench("flag", "flag.txt", self.record(rise=37e-6, early=True))
+        self.assertEqual(status, 1)
+
+    def test_no_rise_fails(self):
+        status, _ = run_bench("flag", "flag.txt", self.record(rise=60e-6))
+        self.assertEqual(status, 1)
+
+
 if __name__ == "__main__":
     unittest.main()
