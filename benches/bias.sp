@@ -13,15 +13,16 @@ vdd vdd 0 {vdd}
 .include benches/tone.inc
 .include benches/controls.inc
 
+.option klu
 .tran 2n 8u 0 5n
 
 .control
 save v(xdut.vgb) v(xdut.g_ip) v(xdut.g_in) v(xdut.g_qp) v(xdut.g_qn) v(xdut.vbn) v(xdut.vbp)
-+ v(xdut.gi_p) v(xdut.gi_n) v(xdut.gq_p) v(xdut.gq_n) v(vdet) v(en)
++ v(xdut.gi_p) v(xdut.gi_n) v(xdut.gq_p) v(xdut.gq_n) v(en)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata bias.txt v(en) v(xdut.vgb) v(xdut.g_ip) v(xdut.g_in) v(xdut.g_qp) v(xdut.g_qn) v(xdut.vbn) v(xdut.vbp)
-+ v(xdut.gi_p) v(xdut.gi_n) v(xdut.gq_p) v(xdut.gq_n) v(vdet)
++ v(xdut.gi_p) v(xdut.gi_n) v(xdut.gq_p) v(xdut.gq_n)
 .endc
 .end

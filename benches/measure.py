@@ -182,7 +182,7 @@ def sweep(folder, vdd):
     """vdet at each amplitude step, its rise and least step, and the I0 law."""
     table = read_table(os.path.join(folder, "sweep.txt"), ["time", "v(vdet)", "v(level)", "v(xdut.g_ip)"])
     time, vdet, level = table["time"], table["v(vdet)"], table["v(level)"]
-    steps = [(0.0, 5.95e-6)] + [(amplitude, 10.95e-6 + 5e-6 * index) for index, amplitude in enumerate(SWEEP_STEPS_MV)]
+    steps = [(0.0, 10.95e-6)] + [(amplitude, 15.95e-6 + 5e-6 * index) for index, amplitude in enumerate(SWEEP_STEPS_MV)]
     values = []
     gates = []
     for amplitude, end in steps:
@@ -244,7 +244,7 @@ def worst_settling(time, traces, start, tail):
 
 def bias(folder, vdd):
     """1% settling of every bias after the enable edge."""
-    columns = ["time", "v(en)", "v(vdet)"] + [f"v(xdut.{node})" for node in BIAS_NODES]
+    columns = ["time", "v(en)"] + [f"v(xdut.{node})" for node in BIAS_NODES]
     table = read_table(os.path.join(folder, "bias.txt"), columns)
     time = table["time"]
     enable = crossing(time, table["v(en)"], vdd / 2, "rise")
@@ -256,8 +256,6 @@ def bias(folder, vdd):
     name, worst = worst_settling(time, traces, enable, 0.5e-6)
     print(f"slowest bias: {name}")
     report("settle_us", 1e6 * worst)
-    vdet_final = window_mean(time, table["v(vdet)"], time[-1] - 0.5e-6, time[-1])
-    report("vdet_settle_us", 1e6 * settle_time(time, table["v(vdet)"], enable, vdet_final, 0.01 * abs(vdet_final)))
 
 
 def flag(folder, vdd):

@@ -3,7 +3,7 @@ wakdet ripple bench
 
 .param amp=0.02
 .param t_en=0.5u
-.param t_tone=4u
+.param t_tone=10u
 .param phase_error=2
 .param fif=1.2e6
 .param vcm={vdd/2}
@@ -14,7 +14,8 @@ vdd vdd 0 {vdd}
 .include benches/tone.inc
 .include benches/controls.inc
 
-.tran 2n 13u 0 2n
+.option klu
+.tran 2n 19u 0 2n
 
 .control
 save v(vdet) v(ip_s) v(in_s)

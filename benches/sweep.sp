@@ -10,14 +10,15 @@ wakdet sweep bench
 
 vdd vdd 0 {vdd}
 
-* amplitude steps of 5 us: 5, 7, 10, 14, 20, 28, 35, 42, 50 mV
-vlevel level 0 pwl(0 0 6u 0 6.1u 5m 11u 5m 11.1u 7m 16u 7m 16.1u 10m 21u 10m 21.1u 14m
-+ 26u 14m 26.1u 20m 31u 20m 31.1u 28m 36u 28m 36.1u 35m 41u 35m 41.1u 42m 46u 42m 46.1u 50m)
+* quiet until 11 us, then amplitude steps of 5 us: 5, 7, 10, 14, 20, 28, 35, 42, 50 mV
+vlevel level 0 pwl(0 0 11u 0 11.1u 5m 16u 5m 16.1u 7m 21u 7m 21.1u 10m 26u 10m 26.1u 14m 31u 14m
++ 31.1u 20m 36u 20m 36.1u 28m 41u 28m 41.1u 35m 46u 35m 46.1u 42m 51u 42m 51.1u 50m)
 .func tone_level(t) {v(level)}
 .include benches/tone.inc
 .include benches/controls.inc
 
-.tran 2n 51u 0 5n
+.option klu
+.tran 2n 56u 0 5n
 
 .control
 save v(vdet) v(level) v(xdut.g_ip)

@@ -37,7 +37,9 @@ xout_c4 code4_a vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
 xout_busy busy_a vss vss vdd vdd busy sky130_fd_sc_hd__buf_2
 
 * bridge delays stand for the synthesised logic's clock-to-output
-.model cal_adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=50p fall_delay=50p)
+* One input threshold with no unknown band, because Icarus takes 0 to x and x
+* to 1 as two rising edges of a slow clock.
+.model cal_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
 .model cal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 .model cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wakdet_cal_cosim.vvp"] delay=300p)
 .ends

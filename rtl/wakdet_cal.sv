@@ -14,7 +14,7 @@ module wakdet_cal (
     output logic       busy
 );
 
-    localparam int PRECHARGE_END = 8;
+    localparam int PRECHARGE_END = 18;
     localparam int SAR_START     = 100;
     localparam int BIT_CYCLES    = 8;
     localparam int SAR_END       = SAR_START + 5 * BIT_CYCLES;

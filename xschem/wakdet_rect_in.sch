@@ -1,0 +1,144 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {wakdet rectifier gate coupling} 0 -400 0 0 0.6 0.6 {}
+C {ipin.sym} -500 -300 0 0 {name=p1 lab=gi_p}
+C {ipin.sym} -500 -260 0 0 {name=p2 lab=gi_n}
+C {ipin.sym} -500 -220 0 0 {name=p3 lab=gq_p}
+C {ipin.sym} -500 -180 0 0 {name=p4 lab=gq_n}
+C {opin.sym} -500 -140 0 0 {name=p5 lab=g_ip}
+C {opin.sym} -500 -100 0 0 {name=p6 lab=g_in}
+C {opin.sym} -500 -60 0 0 {name=p7 lab=g_qp}
+C {opin.sym} -500 -20 0 0 {name=p8 lab=g_qn}
+C {iopin.sym} -500 20 0 0 {name=p9 lab=vgb}
+C {ipin.sym} -500 60 0 0 {name=p10 lab=precharge}
+C {iopin.sym} -500 100 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -500 140 0 0 {name=p12 lab=vss}
+T {C_c 1 pF with R_b 0.93 MOhm and the 0.15 pF rectifier gate: high-pass corner near 150 kHz} 0 -330 0 0 0.3 0.3 {}
+T {Bottom plate (c1) on the driven side, top plate on the gate} 0 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -150 0 0 {name=Cc_ip model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -180 0 0 {name=l1 sig_type=std_logic lab=g_ip}
+C {lab_pin.sym} 0 -120 0 0 {name=l2 sig_type=std_logic lab=gi_p}
+T {1.0 pF, 13% loss to the gate} -40 -105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 50 0 0 {name=Rb_ip
+W=0.35
+L=940
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 20 0 0 {name=l3 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 0 80 0 0 {name=l4 sig_type=std_logic lab=g_ip}
+C {lab_pin.sym} -20 50 0 0 {name=l5 sig_type=std_logic lab=vss}
+T {0.93 MOhm, sets the 150 kHz corner} -40 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 50 0 0 {name=Mpre_ip
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 140 20 0 1 {name=l6 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 100 50 0 0 {name=l7 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 140 80 0 1 {name=l8 sig_type=std_logic lab=g_ip}
+C {lab_pin.sym} 140 50 0 1 {name=l9 sig_type=std_logic lab=vss}
+T {bypasses R_b, 1 pF charges in 20 ns} 80 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -150 0 0 {name=Cc_in model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -180 0 0 {name=l10 sig_type=std_logic lab=g_in}
+C {lab_pin.sym} 300 -120 0 0 {name=l11 sig_type=std_logic lab=gi_n}
+C {sky130_fd_pr/res_high_po.sym} 300 50 0 0 {name=Rb_in
+W=0.35
+L=940
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 300 20 0 0 {name=l12 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 300 80 0 0 {name=l13 sig_type=std_logic lab=g_in}
+C {lab_pin.sym} 280 50 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 420 50 0 0 {name=Mpre_in
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 440 20 0 1 {name=l15 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 400 50 0 0 {name=l16 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 440 80 0 1 {name=l17 sig_type=std_logic lab=g_in}
+C {lab_pin.sym} 440 50 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=Cc_qp model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -180 0 0 {name=l19 sig_type=std_logic lab=g_qp}
+C {lab_pin.sym} 600 -120 0 0 {name=l20 sig_type=std_logic lab=gq_p}
+C {sky130_fd_pr/res_high_po.sym} 600 50 0 0 {name=Rb_qp
+W=0.35
+L=940
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 20 0 0 {name=l21 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 600 80 0 0 {name=l22 sig_type=std_logic lab=g_qp}
+C {lab_pin.sym} 580 50 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 720 50 0 0 {name=Mpre_qp
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 740 20 0 1 {name=l24 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 700 50 0 0 {name=l25 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 740 80 0 1 {name=l26 sig_type=std_logic lab=g_qp}
+C {lab_pin.sym} 740 50 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=Cc_qn model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -180 0 0 {name=l28 sig_type=std_logic lab=g_qn}
+C {lab_pin.sym} 900 -120 0 0 {name=l29 sig_type=std_logic lab=gq_n}
+C {sky130_fd_pr/res_high_po.sym} 900 50 0 0 {name=Rb_qn
+W=0.35
+L=940
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 900 20 0 0 {name=l30 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 900 80 0 0 {name=l31 sig_type=std_logic lab=g_qn}
+C {lab_pin.sym} 880 50 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 50 0 0 {name=Mpre_qn
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 20 0 1 {name=l33 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 1000 50 0 0 {name=l34 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 1040 80 0 1 {name=l35 sig_type=std_logic lab=g_qn}
+C {lab_pin.sym} 1040 50 0 1 {name=l36 sig_type=std_logic lab=vss}
