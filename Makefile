@@ -6,7 +6,7 @@ CELLS := wakdet_gain wakdet_cmbias wakdet_short wakdet_rect_core wakdet_rect_in 
          wakdet_det_load wakdet_ptat wakdet_dac5 wakdet_comp
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl clean
+.PHONY: all netlist rtl clean setup channel
 
 all: netlist rtl
 
@@ -32,3 +32,14 @@ clean:
 .PHONY: test
 test:
 	bash tests/check.sh
+
+# Python packages that the benches and the plot import
+setup:
+	python3 -m pip install -q --disable-pip-version-check numpy matplotlib
+
+# the main job: the whole channel at typical, with a plot of vdet, busy and the tone
+CHANNEL_RUN := build/signoff/wakdet.sim.channel/spec/channel/tt
+channel: setup all
+	signoff sim signoff/wakdet.toml channel --corner tt
+	python3 benches/plot_channel.py $(CHANNEL_RUN)/channel.txt build/channel_tt.png \
+	  "wakdet channel at tt, 20 mV tone, schematic (signoff sim channel --corner tt)"

@@ -11,6 +11,7 @@ wakdet bias bench
 vdd vdd 0 {vdd}
 .func tone_level(t) {0}
 .include benches/tone.inc
+.param clock_level={vdd}
 .include benches/controls.inc
 
 .option klu

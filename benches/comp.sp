@@ -1,8 +1,9 @@
-wakdet_comp decisions and kickback on the DAC output
-.param step=4.7m vhigh=1.05
+wakdet_comp decisions behind the real vdet and DAC source impedances
+.param vhigh=1.05
 
-* supply
+* supply, with the comparator on its own source for its current
 vsup vdd 0 {vdd}
+vsupc vddc 0 {vdd}
 vgnd vss 0 0
 
 * bias chain that produces the DAC taps
@@ -10,90 +11,146 @@ xtie vss vss vdd vdd en tie_lo sky130_fd_sc_hd__conb_1
 xptat en ibias_cm vgb vdd vss wakdet_ptat
 xcmbias vbn vbp ibias_cm en vdd vss wakdet_cmbias
 xrect vgb vgb vgb vgb vgb d_sig d_rep vss wakdet_rect_core
-xload d_sig d_rep vdet
+xload d_sig d_rep vdet_unused
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + en vdd vss wakdet_det_load
+xpin_unused vdet_unused vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
-* code 16 puts the DAC output near 0.2 V
+* code 16 puts the DAC output near 0.2 V, from a tap of about 27 kOhm
 xcode vss vss vdd vdd code_hi code_lo sky130_fd_sc_hd__conb_1
 xdac tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + code_lo code_lo code_lo code_lo code_hi inn vdd vss wakdet_dac5
 
-* 10 MHz clock, evaluation from 50 ns in each period
+* 10 MHz clock, evaluation in the second half of each period
 vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 xclk clk_src vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
-* comparator input: the DAC level plus a step pattern, through 2 kOhm onto a
-* capacitor like the det_load's C2 on vdet
-* cycles 0-3 +step, 4-11 alternate from -step, 12-15 at vhigh, 16-17 -step
-* each change starts 2 ns into the reset phase, so out must hold while inp moves
+* vdet source: the DAC level, plus a pattern in DAC steps, plus a jump to vhigh
+* levels +1, -1, +0.3, -0.3 steps, vhigh, -1 step, each change 20 ns into reset
 vref ref 0 0
-vpat src_inp ref pwl(0 {step}
-+ 402n {step} 403n {-step} 502n {-step} 503n {step} 602n {step} 603n {-step}
-+ 702n {-step} 703n {step} 802n {step} 803n {-step} 902n {-step} 903n {step}
-+ 1002n {step} 1003n {-step} 1102n {-step} 1103n {step}
-+ 1202n {step} 1212n {vhigh} 1602n {vhigh} 1612n {-step})
-rsrc src_inp inp 2k
-xc2 inp vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+vpat pattern 0 pwl(0 1 4.02u 1 4.03u -1 12.02u -1 12.03u 0.3 20.02u 0.3 20.03u -0.3
++ 28.02u -0.3 28.03u 0 34.02u 0 34.03u -1)
+vjump jump 0 pwl(0 0 28.02u 0 28.03u 1 34.02u 1 34.03u 0)
+epat src_step ref pattern 0 1
+ejump src src_step jump 0 1
 
-xdut inp inn clk cmp vdd vss wakdet_comp
+* det_load output network: R_L with C_F, then R_2 into C_2 and the vdet pin load
+xrl src vl vss sky130_fd_pr__res_high_po w=0.69 l=230
+xcf vl vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=4 m=4
+xr2 vl inp vss sky130_fd_pr__res_high_po w=0.35 l=805
+xc2 inp vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xpin inp vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+* the same network with no comparator on it, for the undisturbed vdet
+xrl_quiet src vl_quiet vss sky130_fd_pr__res_high_po w=0.69 l=230
+xcf_quiet vl_quiet vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=4 m=4
+xr2_quiet vl_quiet quiet vss sky130_fd_pr__res_high_po w=0.35 l=805
+xc2_quiet quiet vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xpin_quiet quiet vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+xdut inp inn clk cmp vddc vss wakdet_comp
 xnext cmp vss vss vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
 
 .control
-save v(inn) v(inp) v(cmp) v(clk) v(vdd)
+save v(inn) v(inp) v(quiet) v(cmp) v(vdd) i(vsupc)
 
-echo "finding the DAC output level"
+echo "finding the DAC output level and step"
 op
 let inn_dc = v(inn)
+let step = v(tap17) - v(tap16)
+let step_mv = step*1e3
+print inn_dc step_mv
 alter vref dc = inn_dc
-print inn_dc
+alter epat gain = step
+alter ejump gain = vhigh - inn_dc
 
-echo "running 18 decisions at 10 MHz"
-tran 0.1n 1.85u
-linearize v(inn) v(inp) v(cmp) v(vdd)
+echo "running 440 decisions at 10 MHz"
+tran 0.5n 44u
+linearize v(inn) v(inp) v(quiet) v(cmp) v(vdd) i(vsupc)
 let vo = v(cmp)
 let vi = v(inn)
+let vp = v(inp)
+let vq = v(quiet)
 let half = 0.5*v(vdd)[0]
 let dt = time[1] - time[0]
+let period = floor(100n/dt + 0.5)
 
-* expected decision of each cycle: 1 above, 0 below, 2 at vhigh
-compose expect values 1 1 1 1 0 1 0 1 0 1 0 1 2 2 2 2 0 0
-let dec_plus = 1
-let dec_minus = 0
-let dec_high = 1
+* level of each segment in steps (99 for vhigh) and its last cycle
+compose level values 1 -1 0.3 -0.3 99 -1
+compose last values 39 119 199 279 339 439
+let errors = vector(6)
+let judged = vector(6)
 let held = 1
+let kick_inp_mv = 0
+let kick_inn_mv = 0
+let disturb_step = 0
+let inp_high_v = 0
+
+echo "judging each decision once the undisturbed vdet has settled"
+let segment = 0
 let k = 0
-while k < 18
-  let fall = floor((100n + k*100n)/dt + 0.5)
-  let rise = floor((150n + k*100n)/dt + 0.5)
+while k < 440
+  if k gt last[segment]
+    let segment = segment + 1
+  end
+  let rise = floor((50n + k*100n)/dt + 0.5)
+  let fall = rise + floor(50n/dt + 0.5)
+  let next = rise + period
   let decision = vo[fall] gt half
-  if expect[k] eq 1
-    let dec_plus = dec_plus*decision
-  end
-  if expect[k] eq 0
-    let dec_minus = max(dec_minus, decision)
-  end
-  if expect[k] eq 2
-    let dec_high = dec_high*decision
-  end
-  let lowest = vecmin(vo[fall,rise])
-  let highest = vecmax(vo[fall,rise])
-  if decision
-    let held = held*(lowest gt half)
+  let ideal = (vq[rise] - inn_dc)/step
+  let wanted = level[segment]
+  if wanted eq 99
+    let counted = ideal gt 1
+    let right = decision
+    let inp_high_v = max(inp_high_v, vp[rise])
   else
-    let held = held*(highest lt half)
+    let counted = ideal/wanted ge 0.9
+    let right = decision eq (wanted gt 0)
+  end
+  if counted
+    let judged[segment] = judged[segment] + 1
+    let errors[segment] = errors[segment] + (1 - right)
+    let error_now = abs((vp[rise] - vq[rise]) - (vi[rise] - inn_dc))/step
+    if wanted ne 99
+      let disturb_step = max(disturb_step, error_now)
+    end
+  end
+  if k gt 0
+    let kick_inp_mv = max(kick_inp_mv, vecmax(abs(vp[rise,next] - vp[rise]))*1e3)
+    let kick_inn_mv = max(kick_inn_mv, vecmax(abs(vi[rise,next] - vi[rise]))*1e3)
+  end
+  if k lt 439
+    let lowest = vecmin(vo[fall,next])
+    let highest = vecmax(vo[fall,next])
+    if decision
+      let held = held*(lowest gt half)
+    else
+      let held = held*(highest lt half)
+    end
   end
   let k = k + 1
 end
 
-echo "taking the kickback from the first evaluation on"
-let first = floor(50n/dt + 0.5)
-let last = length(vi) - 1
-let kickback_mv = vecmax(abs(vi[first,last] - vi[0]))*1e3
-let start_offset_mv = (v(inp)[0] - vi[0])*1e3
-print start_offset_mv
+echo "combining the levels, each with at least 20 judged decisions"
+let enough = vecmin(judged) ge 20
+let dec_plus = enough*(errors[0] eq 0)*(errors[2] eq 0)
+let dec_minus = 1 - enough*(errors[1] eq 0)*(errors[3] eq 0)*(errors[5] eq 0)
+let dec_high = enough*(errors[4] eq 0)*(inp_high_v gt vhigh - 0.05)
+let kickback_mv = max(kick_inp_mv, kick_inn_mv)
+let judged_fewest = vecmin(judged)
+let errors_plus_one = errors[0]
+let errors_minus_one = errors[1]
+let errors_plus_third = errors[2]
+let errors_minus_third = errors[3]
+let errors_high = errors[4]
+let errors_return = errors[5]
+let first = floor(4u/dt + 0.5)
+let final = floor(12u/dt + 0.5)
+let current_ua = -mean(i(vsupc)[first,final])*1e6
+print errors_plus_one errors_minus_one errors_plus_third errors_minus_third errors_high errors_return
+print judged_fewest inp_high_v disturb_step kick_inp_mv kick_inn_mv current_ua
 print dec_plus dec_minus dec_high held kickback_mv
 .endc
 .end

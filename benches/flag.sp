@@ -1,12 +1,13 @@
 wakdet flag bench
 * whole channel, margin code 3: the tone amplitude at which busy rises
 
-* The tone rises by ramp_db per microsecond from ramp_start after calibration,
-* slowly enough that the detector's lag moves the level by about half a dB.
+* The tone rises by ramp_db per microsecond from ramp_start after calibration.
+* The detector's two poles lag the ramp by about 1.8 us, so the level reads
+* about 0.9 dB high, and alike at every corner to within 0.2 dB.
 .param ramp_start=5m
-.param ramp_db=0.3
+.param ramp_db=0.5
 .param t_tone=17u
-.param t_stop=57u
+.param t_stop=43u
 .param t_en=0.5u
 .param phase_error=0
 .param fif=1.2e6

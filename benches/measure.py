@@ -163,6 +163,7 @@ def channel(folder, vdd):
     if final - initial <= 0:
         raise MeasureError("vdet did not rise with the tone")
     report("settle_us", 1e6 * settle_time(time, vdet, tone_start, final, 0.1 * (final - initial)))
+    report("ripple_pct", 100 * peak_to_peak(time, vdet, final_start, time[-1]) / (final - initial))
     report("idd_ua", 1e6 * window_mean(time, table["idd"], final_start, time[-1]))
 
 
@@ -270,6 +271,8 @@ def flag(folder, vdd):
         raise MeasureError("busy is high before the tone")
     report("held_code", code_at(table, tone_start, vdd))
     rise = crossing(time, busy, vdd / 2, "rise", after=tone_start)
+    if rise - tone_start < 2e-6:
+        raise MeasureError("busy rose within 2 us of the ramp start, so the level is below it")
 
     # envelope over the IF period before the rise
     period = 1 / IF_HZ

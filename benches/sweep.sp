@@ -15,6 +15,8 @@ vlevel level 0 pwl(0 0 11u 0 11.1u 5m 16u 5m 16.1u 7m 21u 7m 21.1u 10m 26u 10m 2
 + 31.1u 20m 36u 20m 36.1u 28m 41u 28m 41.1u 35m 46u 35m 46.1u 42m 51u 42m 51.1u 50m)
 .func tone_level(t) {v(level)}
 .include benches/tone.inc
+* The comparator is held in reset here; its kickback is judged in the channel bench.
+.param clock_level=0
 .include benches/controls.inc
 
 .option klu

@@ -150,6 +150,7 @@ class Channel(unittest.TestCase):
         self.assertEqual(figures["sar_code_1"], 15)
         self.assertAlmostEqual(figures["idd_ua"], 150, delta=0.01)
         self.assertAlmostEqual(figures["vdet_tap8_mv_at_sar"], 1.0, delta=0.01)
+        self.assertLess(figures["ripple_pct"], 0.5)
 
     def test_busy_without_tone_fails(self):
         status, _ = self.run_channel(channel_record(busy_rise=19.5e-6, busy_early=True))
@@ -266,8 +267,8 @@ class Bias(unittest.TestCase):
 class Flag(unittest.TestCase):
     def record(self, rise, early=False):
         vdd = 1.8
-        time = np.arange(0, 57e-6, 5e-9)
-        level = np.where(time >= 17e-6, 5e-3 * 10 ** (0.3e6 * np.maximum(time - 17e-6, 0) / 20), 0.0)
+        time = np.arange(0, 43e-6, 5e-9)
+        level = np.where(time >= 17e-6, 5e-3 * 10 ** (0.5e6 * np.maximum(time - 17e-6, 0) / 20), 0.0)
         tone = level * np.sin(2 * math.pi * 1.2e6 * (time - 17e-6))
         busy = np.where(time >= rise, vdd, 0.0)
         if early:
@@ -278,18 +279,22 @@ class Flag(unittest.TestCase):
         return columns
 
     def test_level_at_rise(self):
-        status, figures = run_bench("flag", "flag.txt", self.record(rise=37e-6))
+        status, figures = run_bench("flag", "flag.txt", self.record(rise=33e-6))
         self.assertEqual(status, 0)
-        expected = 20 * math.log10(5) + 0.3 * (37 - 17 - 0.5 / 1.2)
+        expected = 20 * math.log10(5) + 0.5 * (33 - 17 - 0.5 / 1.2)
         self.assertAlmostEqual(figures["level_dbmv"], expected, delta=0.05)
         self.assertEqual(figures["held_code"], 11)
 
     def test_busy_before_tone_fails(self):
-        status, _ = run_bench("flag", "flag.txt", self.record(rise=37e-6, early=True))
+        status, _ = run_bench("flag", "flag.txt", self.record(rise=33e-6, early=True))
         self.assertEqual(status, 1)
 
     def test_no_rise_fails(self):
         status, _ = run_bench("flag", "flag.txt", self.record(rise=60e-6))
+        self.assertEqual(status, 1)
+
+    def test_rise_at_ramp_start_fails(self):
+        status, _ = run_bench("flag", "flag.txt", self.record(rise=17.5e-6))
         self.assertEqual(status, 1)
 
 

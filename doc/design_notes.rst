@@ -1,0 +1,120 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause
+and the fix that was kept. Figures are from the schematic, in runs of
+``signoff sim`` at the corner named.
+
+Gain stage and common-mode bias
+-------------------------------
+
+Self-biased inverter at ss_cold
+   The plan's first gain stage had no headroom at 1.62 V and -40 C. The NMOS
+   and PMOS gates are therefore coupled from the virtual ground through
+   cap_mim_m3_1 and biased apart from vbn and vbp.
+
+Coupling capacitors charged to the wrong voltage
+   With switches only across the gate-bias resistors, the inverter ran open
+   loop during precharge and its output railed. A charge error on C_n and C_p
+   then decays only through the inverter's output conductance, with a time
+   constant near 5 us. Low-threshold transmission gates now tie the virtual
+   ground to the input and the output to the virtual ground while precharge
+   is high.
+
+Precharge switches at mid-supply
+   Regular-threshold transmission gates measured 36 kOhm at ss_cold, where
+   each device has only 0.81 V of gate drive. The switches are
+   nfet_01v8_lvt 10/0.15 with pfet_01v8_lvt 10/0.35, about 1 kOhm.
+
+Replica loop rang during precharge
+   Precharge hangs the four PMOS coupling capacitors (1.4 pF) on vbp and moved
+   the second pole below the crossover. A 21 kOhm resistor between the error
+   amplifier output and the vbp pin keeps that load out of the loop.
+
+vbn too slow
+   The 1.5 uA ibias diode alone needed about 1 us to charge the NMOS coupling
+   capacitors. A 3x booster mirror now drives the vbn diode.
+
+Output common mode 20 mV off at the extremes
+   The replica error was 1 mV, but the gain devices were four-finger devices
+   against a one-finger replica. The gain devices are now four copies of the
+   replica unit.
+
+Gain at the rectifier gate only 2.9
+   With R_f at 88 kOhm the loop gain at 1.2 MHz (about 4.5) and the 0.85
+   division of rect_in left a gain of 2.9. R_f is 132 kOhm, for 3.98 at tt.
+
+Replica loop phase margin
+   Doubling the error amplifier tail for vbp slewing dropped the phase margin
+   to 49 degrees. A 0.8 pF Miller capacitor with 16 kOhm in series gives 76
+   degrees at every corner.
+
+Rectifier and detector load
+---------------------------
+
+Fold mirror starved the rectifier at ss_cold
+   A 10/10 pfet_01v8 diode needs 1.60 V of source-gate voltage at 8.5 uA at
+   ss_cold, which left d_sig at 18 mV. The mirror units are pfet_01v8_lvt,
+   which keep d_sig near 0.5 V with vdet at 1.05 V.
+
+Slow replica node at enable
+   With 10/10 mirror units the d_rep node (nine gates, about 6 pF) was pulled
+   from vdd by only 4*I_B and took about 4 us. Shorter units cut the output
+   range at ss_cold below 1.05 V. The units are 10/6.
+
+Filter poles interact
+   R_L*C_F and R_2*C_2 are each 0.8 us, but R_L loads C_2 and the d_sig node
+   adds about 0.1 us, so the poles split to 1.16 and 0.63 us at tt and 10%
+   settling is about 0.4 us slower than planned. Not changed in the first cut.
+
+Reference and comparator
+------------------------
+
+Long resistors have no model
+   A start-up pull-up of L 40 um gave "could not find a valid modelname",
+   because the kit's continuous models bin L only up to 20.2 um. Longer
+   devices must be series stacks.
+
+Input short at ss_cold
+   Four regular transmission gates of 5/7 um measured 557 Ohm at ss_cold. The
+   short is now sixteen low-threshold devices a side, 141 Ohm at ss_cold.
+
+Comparator kickback
+   A 6 um2 PMOS pair kicked the DAC output by 15 to 19 mV and decided 1 for
+   both +4.7 and -4.7 mV. A dummy PMOS on each input, with source and drain on
+   the inverted clock, removes channel charge as the input device gains it.
+
+Whole channel
+-------------
+
+Logic vectors reversed in d_cosim
+   d_cosim gives the first node of each list the leftmost bit of the module's
+   vector, so the first run drove busy from the short output. The wrapper
+   declares its vectors counting up from the left and wires buses bit by bit.
+
+Clock edges counted twice
+   The logic ran at twice the clock rate in the whole channel. A slow clock
+   edge passes through the unknown band of the adc_bridge, and Icarus counts 0
+   to x and x to 1 as two rising edges. The bridge now has a single threshold
+   at vdd/2.
+
+Eight precharge cycles too short
+   ibias_rect alone must charge the four 1 pF coupling capacitors, and the
+   replica loop settles about 1 us after enable at tt and 1.8 us at ss_cold.
+   Released after 0.8 us, the gain outputs fell 0.19 V and recovered with the
+   5 us time constant above, and vdet was still 1.4 steps low when the search
+   started. Precharge now lasts 18 cycles.
+
+XSPICE slows the analog solver
+   With d_cosim in the deck ngspice cuts the truncation-error tolerance trtol
+   from 7 to 1, which doubled the time points. The whole-channel decks set
+   xtrtol=7, the value that analog runs use, and the KLU solver.
+
+Kickback memory on vdet
+   In the whole channel the comparator would not trip with vdet 20 mV above
+   the DAC output during the search, and afterwards its decisions alternated
+   cycle by cycle with vdet 4 mV from the threshold, which raised busy with no
+   tone. vdet is a high-impedance node (0.8 MOhm into 1 pF), so each
+   decision's kickback is not restored within a clock period, and the 10 MHz
+   kickback also showed as 18 mV of ripple. The comparator bench had driven
+   inp through 2 kOhm and hid it.
