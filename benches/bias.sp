@@ -11,7 +11,7 @@ wakdet bias bench
 vdd vdd 0 {vdd}
 .func tone_level(t) {0}
 .include benches/tone.inc
-.param clock_level={vdd}
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 .include benches/controls.inc
 
 .option klu

@@ -1,5 +1,4 @@
 wakdet_comp decisions behind the real vdet and DAC source impedances
-.param vhigh=1.05
 
 * supply, with the comparator on its own source for its current
 vsup vdd 0 {vdd}
@@ -54,7 +53,7 @@ xdut inp inn clk cmp vddc vss wakdet_comp
 xnext cmp vss vss vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
 
 .control
-save v(inn) v(inp) v(quiet) v(cmp) v(vdd) i(vsupc)
+save v(inn) v(inp) v(quiet) v(cmp) v(vdd) i(vsupc) v(tap16) v(tap17)
 
 echo "finding the DAC output level and step"
 op
@@ -62,13 +61,23 @@ let inn_dc = v(inn)
 let step = v(tap17) - v(tap16)
 let step_mv = step*1e3
 print inn_dc step_mv
+let vhigh = 1.05
 alter vref dc = inn_dc
 alter epat gain = step
 alter ejump gain = vhigh - inn_dc
 
+* keep the levels as variables, because vectors of the op plot are gone after tran
+set inn_level = "$&inn_dc"
+set step_size = "$&step"
+
+rusage cputime
 echo "running 440 decisions at 10 MHz"
 tran 0.5n 44u
 linearize v(inn) v(inp) v(quiet) v(cmp) v(vdd) i(vsupc)
+rusage cputime
+let inn_dc = $inn_level
+let step = $step_size
+let vhigh = 1.05
 let vo = v(cmp)
 let vi = v(inn)
 let vp = v(inp)
@@ -78,10 +87,10 @@ let dt = time[1] - time[0]
 let period = floor(100n/dt + 0.5)
 
 * level of each segment in steps (99 for vhigh) and its last cycle
-compose level values 1 -1 0.3 -0.3 99 -1
+compose level values 1 (-1) 0.3 (-0.3) 99 (-1)
 compose last values 39 119 199 279 339 439
-let errors = vector(6)
-let judged = vector(6)
+let errors = 0*vector(6)
+let judged = 0*vector(6)
 let held = 1
 let kick_inp_mv = 0
 let kick_inn_mv = 0
@@ -118,7 +127,7 @@ while k < 440
     end
   end
   if k gt 0
-    let kick_inp_mv = max(kick_inp_mv, vecmax(abs(vp[rise,next] - vp[rise]))*1e3)
+    let kick_inp_mv = max(kick_inp_mv, vecmax(abs(vp[rise,next] - vq[rise,next] - vp[rise] + vq[rise]))*1e3)
     let kick_inn_mv = max(kick_inn_mv, vecmax(abs(vi[rise,next] - vi[rise]))*1e3)
   end
   if k lt 439
@@ -133,6 +142,7 @@ while k < 440
   let k = k + 1
 end
 
+rusage cputime
 echo "combining the levels, each with at least 20 judged decisions"
 let enough = vecmin(judged) ge 20
 let dec_plus = enough*(errors[0] eq 0)*(errors[2] eq 0)

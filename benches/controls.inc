@@ -1,10 +1,8 @@
 * static controls of the analog channel, through kit cells
 
 * Enable at t_en, precharge for 1.9 us after it as the logic does, inputs not
-* shorted, DAC code 8. The deck sets clock_level, 0 to hold the comparator in
-* reset as a static load.
+* shorted, DAC code 8. The deck drives clk_s.
 vdrv vdrv 0 {vdd}
-vclk clk_s 0 pulse(0 {clock_level} 0 1n 1n 49n 100n)
 xclk clk_s 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
 xen en_s 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2

@@ -183,7 +183,7 @@ def sweep(folder, vdd):
     """vdet at each amplitude step, its rise and least step, and the I0 law."""
     table = read_table(os.path.join(folder, "sweep.txt"), ["time", "v(vdet)", "v(level)", "v(xdut.g_ip)"])
     time, vdet, level = table["time"], table["v(vdet)"], table["v(level)"]
-    steps = [(0.0, 10.95e-6)] + [(amplitude, 15.95e-6 + 5e-6 * index) for index, amplitude in enumerate(SWEEP_STEPS_MV)]
+    steps = [(0.0, 15.95e-6)] + [(amplitude, 20.95e-6 + 5e-6 * index) for index, amplitude in enumerate(SWEEP_STEPS_MV)]
     values = []
     gates = []
     for amplitude, end in steps:

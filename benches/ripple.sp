@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 .func tone_level(t) {amp*min(max((t - t_tone)/100n, 0), 1)}
 .include benches/tone.inc
 * The comparator is held in reset here; its kickback is judged in the channel bench.
-.param clock_level=0
+vclk clk_s 0 0
 .include benches/controls.inc
 
 .option klu

@@ -218,10 +218,10 @@ class Ripple(unittest.TestCase):
 
 class Sweep(unittest.TestCase):
     def record(self, compression):
-        time = np.arange(0, 56e-6, 5e-9)
+        time = np.arange(0, 61e-6, 5e-9)
         level = np.zeros(len(time))
         for index, amplitude in enumerate(measure.SWEEP_STEPS_MV):
-            level[time >= 11e-6 + 5e-6 * index] = amplitude * 1e-3
+            level[time >= 16e-6 + 5e-6 * index] = amplitude * 1e-3
         gate = 2.0 * level
         x = gate / 0.034
         vdet = 0.15 * (1 + compression * (np.i0(x) - 1))
@@ -240,7 +240,7 @@ class Sweep(unittest.TestCase):
     def test_falling_step_is_seen(self):
         columns = self.record(1.0)
         time = columns["time"]
-        dip = (time >= 46e-6) & (time < 51e-6)
+        dip = (time >= 51e-6) & (time < 56e-6)
         columns["v(vdet)"] = np.where(dip, columns["v(vdet)"] - 0.2, columns["v(vdet)"])
         status, figures = run_bench("sweep", "sweep.txt", columns)
         self.assertEqual(status, 0)
