@@ -14,7 +14,6 @@ vdd vdd 0 {vdd}
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 .include benches/controls.inc
 
-.option klu
 .tran 2n 8u 0 5n
 
 .control

@@ -17,8 +17,8 @@ vdd vdd 0 {vdd}
 .include benches/tone.inc
 .include benches/pins.inc
 
-* KLU is faster here; xtrtol keeps the analog step control that d_cosim would tighten
-.option klu xtrtol=7
+* xtrtol keeps the analog step control that d_cosim would tighten
+.option xtrtol=7
 .tran 2n {t_stop} 0 5n
 
 .control

@@ -179,6 +179,20 @@ def channel_pre(folder, vdd):
 SWEEP_STEPS_MV = [5, 7, 10, 14, 20, 28, 35, 42, 50]
 
 
+def inverse_i0_minus_one(value):
+    """x at which I0(x) - 1 equals value, by bisection."""
+    low, high = 0.0, 10.0
+    if not 0 < value < np.i0(high) - 1:
+        raise MeasureError(f"I0(x) - 1 = {value:g} is out of range")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if np.i0(middle) - 1 < value:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def sweep(folder, vdd):
     """vdet at each amplitude step, its rise and least step, and the I0 law."""
     table = read_table(os.path.join(folder, "sweep.txt"), ["time", "v(vdet)", "v(level)", "v(xdut.g_ip)"])
@@ -198,12 +212,12 @@ def sweep(folder, vdd):
     report("rise_mv", 1e3 * (values[-1] - values[1]))
     report("least_step_mv", 1e3 * min(np.diff(values[1:])))
 
-    # exponential law: n*V_T from the 5 mV step, then the 20 mV step against I0
+    # exponential law: n*V_T from the 10 mV step, then the 20 mV step against I0
     floor = values[0]
-    small = (values[1] - floor) / floor
+    small = (values[3] - floor) / floor
     if small <= 0:
-        raise MeasureError("no rise at 5 mV")
-    slope = gates[1] / (2 * math.sqrt(small))
+        raise MeasureError("no rise at 10 mV")
+    slope = gates[3] / inverse_i0_minus_one(small)
     report("nvt_mv", 1e3 * slope)
     report("gate_20mv_mv", 1e3 * gates[5])
     law = floor * (np.i0(gates[5] / slope) - 1)

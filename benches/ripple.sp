@@ -16,7 +16,6 @@ vdd vdd 0 {vdd}
 vclk clk_s 0 0
 .include benches/controls.inc
 
-.option klu
 .tran 2n 19u 0 2n
 
 .control

@@ -19,7 +19,6 @@ vlevel level 0 pwl(0 0 16u 0 16.1u 5m 21u 5m 21.1u 7m 26u 7m 26.1u 10m 31u 10m 3
 vclk clk_s 0 0
 .include benches/controls.inc
 
-.option klu
 .tran 2n 61u 0 5n
 
 .control

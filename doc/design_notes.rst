@@ -108,7 +108,12 @@ Eight precharge cycles too short
 XSPICE slows the analog solver
    With d_cosim in the deck ngspice cuts the truncation-error tolerance trtol
    from 7 to 1, which doubled the time points. The whole-channel decks set
-   xtrtol=7, the value that analog runs use, and the KLU solver.
+   xtrtol=7, the value that analog runs use.
+
+KLU stops at the last time point
+   With the KLU solver the sweep at ff_hot failed with "timestep too small"
+   exactly at the stop time, twice, and ran four times slower than at tt. The
+   default sparse solver finishes it, so no deck selects KLU.
 
 Kickback memory on vdet
    In the whole channel the comparator would not trip with vdet 20 mV above

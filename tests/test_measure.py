@@ -232,10 +232,18 @@ class Sweep(unittest.TestCase):
         status, figures = run_bench("sweep", "sweep.txt", self.record(1.0))
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["nvt_mv"], 34, delta=1)
-        self.assertAlmostEqual(figures["conversion_20mv_ratio"], 1.0, delta=0.05)
+        self.assertAlmostEqual(figures["conversion_20mv_ratio"], 1.0, delta=0.01)
         expected = 150 * (np.i0(0.1 / 0.034) - np.i0(0.01 / 0.034))
         self.assertAlmostEqual(figures["rise_mv"], expected, delta=0.5)
         self.assertGreater(figures["least_step_mv"], 0)
+
+    def test_compressed_law_is_seen(self):
+        columns = self.record(1.0)
+        x = 2.0 * columns["v(level)"] / 0.034
+        columns["v(vdet)"] = 0.15 * (1 + (np.i0(x) - 1) / (1 + 0.3 * x ** 2))
+        status, figures = run_bench("sweep", "sweep.txt", columns)
+        self.assertEqual(status, 0)
+        self.assertLess(figures["conversion_20mv_ratio"], 0.8)
 
     def test_falling_step_is_seen(self):
         columns = self.record(1.0)
@@ -251,6 +259,16 @@ class Sweep(unittest.TestCase):
         columns["v(level)"] = columns["v(level)"] * 2
         status, _ = run_bench("sweep", "sweep.txt", columns)
         self.assertEqual(status, 1)
+
+
+class InverseI0(unittest.TestCase):
+    def test_round_trip(self):
+        for x in (0.2, 1.0, 2.5):
+            self.assertAlmostEqual(measure.inverse_i0_minus_one(np.i0(x) - 1), x, places=6)
+
+    def test_out_of_range_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.inverse_i0_minus_one(-0.1)
 
 
 class Bias(unittest.TestCase):
