@@ -29,9 +29,9 @@ xclk clk_src vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 * vdet source: the DAC level, plus a pattern in DAC steps, plus a jump to vhigh
 * levels +1, -1, +0.3, -0.3 steps and vhigh, each change 20 ns into reset
 vref ref 0 0
-vpat pattern 0 pwl(0 1 3.02u 1 3.03u -1 10.02u -1 10.03u 0.3 18.02u 0.3 18.03u -0.3
-+ 25.02u -0.3 25.03u 0)
-vjump jump 0 pwl(0 0 25.02u 0 25.03u 1)
+vpat pattern 0 pwl(0 1 3.02u 1 3.03u -1 11.02u -1 11.03u 0.3 20.02u 0.3 20.03u -0.3
++ 28.02u -0.3 28.03u 0)
+vjump jump 0 pwl(0 0 28.02u 0 28.03u 1)
 epat src_step ref pattern 0 1
 ejump src src_step jump 0 1
 
@@ -71,8 +71,8 @@ set inn_level = "$&inn_dc"
 set step_size = "$&step"
 
 rusage cputime
-echo "running 300 decisions at 10 MHz"
-tran 0.5n 30u
+echo "running 340 decisions at 10 MHz"
+tran 0.5n 34u
 linearize v(inn) v(inp) v(quiet) v(cmp) v(vdd) i(vsupc)
 rusage cputime
 let inn_dc = $inn_level
@@ -88,7 +88,7 @@ let period = floor(100n/dt + 0.5)
 
 * level of each segment in steps (99 for vhigh) and its last cycle
 compose level values 1 (-1) 0.3 (-0.3) 99
-compose last values 29 99 179 249 299
+compose last values 29 109 199 279 339
 let errors = 0*vector(5)
 let judged = 0*vector(5)
 let held = 1
@@ -100,7 +100,7 @@ let inp_high_v = 0
 echo "judging each decision once the undisturbed vdet has settled"
 let segment = 0
 let k = 0
-while k < 300
+while k < 340
   if k gt last[segment]
     let segment = segment + 1
   end
@@ -130,7 +130,7 @@ while k < 300
     let kick_inp_mv = max(kick_inp_mv, vecmax(abs(vp[rise,next] - vq[rise,next] - vp[rise] + vq[rise]))*1e3)
     let kick_inn_mv = max(kick_inn_mv, vecmax(abs(vi[rise,next] - vi[rise]))*1e3)
   end
-  if k lt 299
+  if k lt 339
     let lowest = vecmin(vo[fall,next])
     let highest = vecmax(vo[fall,next])
     if decision
@@ -156,7 +156,7 @@ let errors_plus_third = errors[2]
 let errors_minus_third = errors[3]
 let errors_high = errors[4]
 let first = floor(3u/dt + 0.5)
-let final = floor(10u/dt + 0.5)
+let final = floor(11u/dt + 0.5)
 let current_ua = -mean(i(vsupc)[first,final])*1e6
 print errors_plus_one errors_minus_one errors_plus_third errors_minus_third errors_high
 print judged errors

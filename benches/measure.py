@@ -84,6 +84,15 @@ def peak_to_peak(time, value, start, stop):
     return float(np.max(value[mask]) - np.min(value[mask]))
 
 
+def detrended(time, value, start, stop):
+    """Times and samples over [start, stop], the samples less their least-squares line, and its slope."""
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 10:
+        raise MeasureError(f"too few points between {start:g} and {stop:g}")
+    slope, offset = np.polyfit(time[mask], value[mask], 1)
+    return time[mask], value[mask] - (slope * time[mask] + offset), float(slope)
+
+
 def tone_amplitude(time, value, frequency, start, stop, base=None):
     """Peak amplitude of one frequency over [start, stop], cut to whole periods of base."""
     base = base or frequency
@@ -163,7 +172,9 @@ def channel(folder, vdd):
     if final - initial <= 0:
         raise MeasureError("vdet did not rise with the tone")
     report("settle_us", 1e6 * settle_time(time, vdet, tone_start, final, 0.1 * (final - initial)))
-    report("ripple_pct", 100 * peak_to_peak(time, vdet, final_start, time[-1]) / (final - initial))
+    window, residual, slope = detrended(time, vdet, final_start, time[-1])
+    report("drift_mv_per_us", slope * 1e-3)
+    report("ripple_pct", 100 * peak_to_peak(window, residual, final_start, time[-1]) / (final - initial))
     report("idd_ua", 1e6 * window_mean(time, table["idd"], final_start, time[-1]))
 
 
@@ -237,9 +248,13 @@ def ripple(folder, vdd):
     if step <= 0:
         raise MeasureError("vdet did not rise with the tone")
     report("step_mv", 1e3 * step)
-    report("ripple_pct", 100 * peak_to_peak(time, vdet, start, stop) / step)
+
+    # residual settling is drift, not ripple: take a fitted line out first
+    window, residual, slope = detrended(time, vdet, start, stop)
+    report("drift_mv_per_us", slope * 1e-3)
+    report("ripple_pct", 100 * peak_to_peak(window, residual, start, stop) / step)
     for multiple, name in ((1, "if"), (2, "2if"), (4, "4if")):
-        line = tone_amplitude(time, vdet, multiple * IF_HZ, start, stop, base=IF_HZ)
+        line = tone_amplitude(window, residual, multiple * IF_HZ, start, stop, base=IF_HZ)
         report(f"line_{name}_pct", 100 * line / step)
 
 

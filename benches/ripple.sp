@@ -1,6 +1,10 @@
 wakdet ripple bench
 * gain, rectifier and load with 2 degrees of I/Q phase error
 
+* The ripple is taken over the last three IF periods after a straight line fitted
+* there is removed, so that residual settling from enable is not counted as
+* ripple. The measurement prints that slope as drift_mv_per_us.
+
 .param amp=0.02
 .param t_en=0.5u
 .param t_tone=10u

@@ -203,9 +203,20 @@ class Ripple(unittest.TestCase):
         status, figures = run_bench("ripple", "ripple.txt", {"time": time, "v(vdet)": vdet, "tone": tone})
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["step_mv"], 100, delta=0.1)
-        self.assertAlmostEqual(figures["ripple_pct"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["ripple_pct"], 1.0, delta=0.05)
         self.assertAlmostEqual(figures["line_2if_pct"], 0.5, delta=0.01)
         self.assertLess(figures["line_if_pct"], 0.01)
+
+    def test_drift_is_not_ripple(self):
+        time = np.arange(0, 13e-6, 2e-9)
+        on = time >= 4e-6
+        drift = 500.0 * np.maximum(time - 4e-6, 0)
+        vdet = 0.15 + np.where(on, 0.1 + 0.5e-3 * np.sin(2 * math.pi * 2.4e6 * time), 0.0) + drift
+        tone = np.where(on, 0.02 * np.sin(2 * math.pi * 1.2e6 * time), 0.0)
+        status, figures = run_bench("ripple", "ripple.txt", {"time": time, "v(vdet)": vdet, "tone": tone})
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["drift_mv_per_us"], 0.5, delta=0.03)
+        self.assertAlmostEqual(figures["ripple_pct"] * figures["step_mv"] / 100, 1.0, delta=0.05)
 
     def test_falling_output_fails(self):
         time = np.arange(0, 13e-6, 2e-9)
