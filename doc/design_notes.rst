@@ -123,3 +123,14 @@ Kickback memory on vdet
    decision's kickback is not restored within a clock period, and the 10 MHz
    kickback also showed as 18 mV of ripple. The comparator bench had driven
    inp through 2 kOhm and hid it.
+
+vdet drifts after enable in mismatch samples
+   The inverter gain stage has no DC feedback, since its gates are coupled
+   through capacitors and biased from vbn and vbp, so a half whose devices
+   mismatch the replica settles to its own output level with the slow coupling
+   time constant (about 5 us) after precharge releases. That drift reaches the
+   rectifier gates through C_c and R_b. At ff_hot, 20 mV, vdet still rose by
+   up to 0.9 mV/us 8 us after the tone in the ripple samples, which read as 5%
+   of peak-to-peak ripple. The ripple measurement now removes a fitted line and
+   prints the slope as drift_mv_per_us. The drift itself is not fixed in the
+   first cut.
