@@ -122,7 +122,22 @@ Kickback memory on vdet
    tone. vdet is a high-impedance node (0.8 MOhm into 1 pF), so each
    decision's kickback is not restored within a clock period, and the 10 MHz
    kickback also showed as 18 mV of ripple. The comparator bench had driven
-   inp through 2 kOhm and hid it.
+   inp through 2 kOhm and hid it. The bench now feeds inp through the
+   det_load's own output network and inn through the real DAC, and a
+   continuous-time preamplifier (pfet_01v8_lvt 20/1 pair, res_high_po loads,
+   gain 3.5 to 4.6) sits in front of the StrongARM. Its gates never switch, so
+   the kick on vdet fell from 10 mV to 0.8 mV at tt.
+
+Preamplifier headroom
+   A pfet_01v8 preamplifier needed 1.08 V of source-gate voltage at 1 uA at tt,
+   which left the tail no headroom with inputs at 0.4 V at ss_cold, and a gain
+   of 2.2. The bias diode, tail and pair are pfet_01v8_lvt.
+
+StrongARM decided from numerical residue
+   With a 2/0.15 tail, xm and xp reached 1.5 V in under 1 ns with only 5 mV
+   between them, and decisions at 1 mV flipped with the time step. The tail is
+   0.42/2 and the pair 4/0.5, so the pair integrates at low overdrive; the
+   comparator bench runs at a 0.5 ns step.
 
 vdet drifts after enable in mismatch samples
    The inverter gain stage has no DC feedback, since its gates are coupled
