@@ -151,8 +151,10 @@ def channel(folder, vdd):
     # SAR codes at the end of each bit
     for index in range(5):
         report(f"sar_code_{index + 1}", code_at(table, sar_start + 0.75e-6 + index * 0.8e-6, vdd))
-    report("vdet_tap8_mv_at_sar", 1e3 * (np.interp(sar_start, time, vdet)
-                                         - np.interp(sar_start, time, table["v(xdut.xanalog.tap8)"])))
+    # just before the first trial code, which kicks the string through the DAC
+    before = sar_start - 50e-9
+    report("vdet_tap8_mv_at_sar", 1e3 * (np.interp(before, time, vdet)
+                                         - np.interp(before, time, table["v(xdut.xanalog.tap8)"])))
     report("held_code", code_at(table, tone_start, vdd))
 
     # busy must stay low without a tone
