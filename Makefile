@@ -41,5 +41,5 @@ setup:
 CHANNEL_RUN := build/signoff/wakdet.sim.channel/spec/channel/tt
 channel: setup all
 	signoff sim signoff/wakdet.toml channel --corner tt
-	python3 benches/plot_channel.py $(CHANNEL_RUN)/channel.txt build/channel_tt.png \
+	python3 benches/plots.py channel $(CHANNEL_RUN)/channel.txt build/channel_tt.png \
 	  "wakdet channel at tt, 20 mV tone, schematic (signoff sim channel --corner tt)"

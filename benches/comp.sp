@@ -107,6 +107,9 @@ while k < 340
   let rise = floor((50n + k*100n)/dt + 0.5)
   let fall = rise + floor(50n/dt + 0.5)
   let next = rise + period
+  if next gt length(vo) - 1
+    let next = length(vo) - 1
+  end
   let decision = vo[fall] gt half
   let ideal = (vq[rise] - inn_dc)/step
   let wanted = level[segment]

@@ -1,0 +1,108 @@
+wakdet datasheet
+================
+
+wakdet is an I/Q energy-detection channel for the spectrum-sensing receiver of
+a sensor-node chip, in SKY130 at 1.8 V. It tells you, within a few
+microseconds of a tone appearing at a 1.2 MHz IF, whether the channel holds
+energy above a calibrated threshold, so that the node can scan channels
+quickly and return to sleep.
+
+Every figure on this page comes from the schematic with estimated wire loads,
+from the ``signoff run`` named in the results table. No figure comes from an
+extracted layout or from the real-number model yet, because neither exists.
+
+Operation
+---------
+
+Each gain stage is a pair of capacitively coupled inverter amplifiers with
+resistive feedback, one for each input of a differential pair. R_in is
+20 kOhm and R_f 132 kOhm, so the gain from the 2 kOhm source EMF to a
+rectifier gate is about 4. A replica half and an error amplifier set vbp so
+that an inverter biased from vbn and vbp sits at vdd/2.
+
+The four gain outputs are coupled through 1 pF to four sub-threshold
+nfet_01v8 devices biased at vgb. Each carries I_B*exp(v/(n*V_T)), so the
+summed current is 4*I_B*I0(x) with x the gate amplitude over n*V_T. Because
+I and Q are in quadrature, the terms at twice the IF cancel in the sum. Four
+replica devices at vgb carry the no-signal current. PMOS mirrors fold the
+signal current into R_L (32 res_high_po units) and two filter poles of about
+0.8 us, and the replica current into a 24-unit resistor under a 32-unit
+string. Tap k of the string sits at (24 + k)/32 of the no-signal vdet, so one
+DAC step is V_L/32 at every corner and the threshold follows n*V_T, which the
+PTAT bias makes track temperature.
+
+A comparator compares vdet with the DAC output at each rising clock edge. A
+continuous preamplifier (pfet_01v8_lvt pair, res_high_po loads) keeps the
+StrongARM's kickback off vdet, and a NOR latch holds the decision through
+reset. The logic samples the decision on the falling edge.
+
+Calibration sequence
+--------------------
+
+Enable is synchronised to the clock and resets the logic while it is low. The
+sequence below counts cycles of the 10 MHz clock from the synchronised
+enable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Action
+   * - Precharge
+     - 0 to 17
+     - Inputs shorted; gate-bias resistors of the gain stages and the
+       rectifier bypassed while the biases start
+   * - Wait
+     - 18 to 99
+     - Inputs shorted; vdet and the replica settle
+   * - Search
+     - 100 to 139
+     - Five bits of eight cycles each find the lowest code k0 at which the
+       comparator does not trip; code[4:0] shows the code under test
+   * - Hold
+     - 140
+     - margin[2:0] is sampled and min(k0 + margin, 31) is held; the short
+       is released
+   * - Guard
+     - 141 to 150
+     - The release settles; busy stays low
+   * - Run
+     - from 151
+     - busy follows the comparator through two flip-flops
+
+Calibration ends 15.1 us after the synchronised enable. The no-signal level
+sits at code 8, so offsets from -8 to +23 steps, less the margin, are
+calibrated.
+
+Electrical characteristics
+--------------------------
+
+DATASHEET_TABLE
+
+Plots
+-----
+
+.. figure:: channel_tt.png
+
+   The whole channel at tt with a 20 mV tone from 17 us: the search ends near
+   14.6 us, and busy rises once vdet crosses the held threshold.
+   PLOT_CHANNEL_RUN
+
+.. figure:: sweep.png
+
+   vdet against tone amplitude at the three corners, mean over the last
+   three IF periods of each 5 us step, comparator held in reset.
+   PLOT_SWEEP_RUN
+
+Both plots are written by benches/plots.py from the data files of the run
+named.
+
+Limitations of this version
+---------------------------
+
+The rectifier core is not drawn yet, so the settling row, which the
+specification sets with the core extracted, is judged on the schematic. The
+real-number model, the logic's own bench, reset test and flow, and the
+planted faults are not built. Every open item is listed in signoff/pending,
+which each CI run prints.
