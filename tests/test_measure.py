@@ -126,20 +126,7 @@ def channel_record(busy_rise, busy_early=False, tone_start=17e-6):
 
 class Channel(unittest.TestCase):
     def run_channel(self, columns, bench="channel"):
-        with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "channel.txt", columns)
-            os.environ["SIGNOFF_DIR"] = folder
-            os.environ["SIGNOFF_VDD"] = "1.8"
-            from io import StringIO
-            from contextlib import redirect_stdout, redirect_stderr
-            out = StringIO()
-            with redirect_stdout(out), redirect_stderr(StringIO()):
-                status = measure.main(["measure.py", bench])
-        figures = {}
-        for line in out.getvalue().splitlines():
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-        return status, figures
+        return run_bench(bench, "channel.txt", columns)
 
     def test_known_record(self):
         status, figures = self.run_channel(channel_record(busy_rise=19.5e-6))
