@@ -78,7 +78,108 @@ calibrated.
 Electrical characteristics
 --------------------------
 
-DATASHEET_TABLE
+All figures are from the schematic with estimated wire loads, in the CI run of commit 064caa7 (``bash .ci/run`` in a clean clone on 8 cores, 2,739 s). Rows with samples give the range over the fixed-seed
+mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Detection time
+     - busy after a 20 mV tone starts, margin 3
+     - 1.50 us
+     - 1.30 us
+     - 3.40 us
+     - at most 8 us
+   * - Settling time
+     - vdet within 10% of its step, 20 mV
+     - 3.77 us
+     - 4.56 us
+     - 3.25 us
+     - at most 8 us
+   * - Output rise
+     - 5 to 50 mV
+     - 317 mV
+     - 449 mV
+     - 220 mV
+     - at least 150 mV
+   * - Least output step
+     - between rising amplitudes, 5 to 50 mV
+     - 2.5 mV
+     - 3.9 mV
+     - 1.8 mV
+     - at least 0
+   * - Ripple
+     - 2 degrees I/Q error, 20 and 50 mV, 8 samples, comparator in reset
+     - 0.32 to 0.48%
+     - 0.49 to 0.76%
+     - 0.19 to 0.45%
+     - at most 3%
+   * - Ripple, comparator clocked
+     - whole channel, 20 mV
+     - 0.65%
+     - 0.36%
+     - 1.66%
+     - at most 3% (project row)
+   * - Flag level
+     - margin 3, 4 samples
+     - 16.7 to 21.1 dBmV
+     - 14.8 to 16.4 dBmV
+     - 23.0 to 25.4 dBmV
+     - window at most 8 dB (not met, 10.6 dB)
+   * - Bias settling
+     - every bias within 1% after enable
+     - 1.91 us
+     - 2.57 us
+     - 1.92 us
+     - at most 2 us (not met at ss_cold)
+   * - Supply current
+     - calibrated, clock running, 50 mV tone
+     - 136 uA
+     -
+     -
+     - at most 300 uA at tt
+   * - Noise margin
+     - margin over rms noise, estimate from .noise
+     - 18.2 sigma
+     - 15.8 sigma
+     - 20.9 sigma
+     - at least 6 sigma
+   * - Gain-stage phase margin
+     - loaded by the rectifier
+     - 78 deg
+     - 76 deg
+     - 81 deg
+     - at least 45 deg
+   * - Replica-loop phase margin
+     -
+     - 76 deg
+     - 77 deg
+     - 76 deg
+     - at least 45 deg
+   * - PTAT current after start-up
+     - supply ramp from zero over 100 us
+     - 1.54 uA
+     - 1.10 uA
+     - 2.17 uA
+     - at least 0.5 uA
+   * - Gain to the rectifier gate
+     - 1.2 MHz, from the source EMF
+     - 3.98
+     - 4.11
+     - 3.81
+     - 3.5 to 4.5 (project row)
+   * - Input short resistance
+     - at mid-supply
+     - 32 Ohm
+     - 141 Ohm
+     - 21 Ohm
+     - at most 200 Ohm (project row)
 
 Plots
 -----
@@ -87,13 +188,13 @@ Plots
 
    The whole channel at tt with a 20 mV tone from 17 us: the search ends near
    14.6 us, and busy rises once vdet crosses the held threshold.
-   PLOT_CHANNEL_RUN
+   Schematic, the CI run of commit 064caa7 (``bash .ci/run`` in a clean clone on 8 cores, 2,739 s), channel bench at tt.
 
 .. figure:: sweep.png
 
    vdet against tone amplitude at the three corners, mean over the last
    three IF periods of each 5 us step, comparator held in reset.
-   PLOT_SWEEP_RUN
+   Schematic, the CI run of commit 064caa7 (``bash .ci/run`` in a clean clone on 8 cores, 2,739 s), sweep bench.
 
 Both plots are written by benches/plots.py from the data files of the run
 named.

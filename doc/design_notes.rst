@@ -128,6 +128,11 @@ Kickback memory on vdet
    gain 3.5 to 4.6) sits in front of the StrongARM. Its gates never switch, so
    the kick on vdet fell from 10 mV to 0.8 mV at tt.
 
+Comparator bench read past its record
+   The last decision's window ran 100 ns past the end of the transient, which
+   ngspice reports as an index warning and signoff takes as a failed run. The
+   window now stops at the last point.
+
 Preamplifier headroom
    A pfet_01v8 preamplifier needed 1.08 V of source-gate voltage at 1 uA at tt,
    which left the tail no headroom with inputs at 0.4 V at ss_cold, and a gain
