@@ -130,6 +130,14 @@ IF_HZ = 1.2e6
 CODE_COLUMNS = [f"v(code{bit})" for bit in range(5)]
 
 
+def first_tone_index(tone):
+    """Index of the first sample that carries the tone."""
+    tone_on = np.nonzero(np.abs(tone) > 1e-5)[0]
+    if len(tone_on) == 0:
+        raise MeasureError("no tone in the record")
+    return int(tone_on[0])
+
+
 def channel(folder, vdd):
     """Calibration codes, detection and settling after the tone starts."""
     table = read_table(os.path.join(folder, "channel.txt"),
@@ -137,10 +145,8 @@ def channel(folder, vdd):
     time, vdet, busy = table["time"], table["v(vdet)"], table["v(busy)"]
 
     # tone start and SAR start
-    tone_on = np.nonzero(np.abs(table["tone"]) > 1e-5)[0]
-    if len(tone_on) == 0:
-        raise MeasureError("no tone in the record")
-    tone_start = time[tone_on[0] - 1] if tone_on[0] > 0 else time[0]
+    first = first_tone_index(table["tone"])
+    tone_start = time[first - 1] if first > 0 else time[0]
     code_seen = np.zeros(len(time), dtype=bool)
     for column in CODE_COLUMNS:
         code_seen |= logic_level(table[column], vdd)
@@ -241,10 +247,7 @@ def ripple(folder, vdd):
     """Peak-to-peak ripple and its IF lines as a share of the output step."""
     table = read_table(os.path.join(folder, "ripple.txt"), ["time", "v(vdet)", "tone"])
     time, vdet = table["time"], table["v(vdet)"]
-    tone_on = np.nonzero(np.abs(table["tone"]) > 1e-5)[0]
-    if len(tone_on) == 0:
-        raise MeasureError("no tone in the record")
-    tone_start = time[tone_on[0]]
+    tone_start = time[first_tone_index(table["tone"])]
     start, stop = time[-1] - 3 / IF_HZ, time[-1]
     step = window_mean(time, vdet, start, stop) - window_mean(time, vdet, tone_start - 1e-6, tone_start)
     if step <= 0:
@@ -294,10 +297,7 @@ def flag(folder, vdd):
     """Tone level in dBmV at which busy rises on the rising ramp."""
     table = read_table(os.path.join(folder, "flag.txt"), ["time", "v(vdet)", "v(busy)", "tone"] + CODE_COLUMNS)
     time, busy, tone = table["time"], table["v(busy)"], table["tone"]
-    tone_on = np.nonzero(np.abs(tone) > 1e-5)[0]
-    if len(tone_on) == 0:
-        raise MeasureError("no tone in the record")
-    tone_start = time[tone_on[0]]
+    tone_start = time[first_tone_index(tone)]
     if np.any(logic_level(busy[time < tone_start], vdd)):
         raise MeasureError("busy is high before the tone")
     report("held_code", code_at(table, tone_start, vdd))
@@ -306,10 +306,7 @@ def flag(folder, vdd):
         raise MeasureError("busy rose within 2 us of the ramp start, so the level is below it")
 
     # envelope over the IF period before the rise
-    period = 1 / IF_HZ
-    if rise - period < tone_start:
-        raise MeasureError("busy rose within one IF period of the tone")
-    level = tone_amplitude(time, tone, IF_HZ, rise - period, rise)
+    level = tone_amplitude(time, tone, IF_HZ, rise - 1 / IF_HZ, rise)
     report("level_mv", 1e3 * level)
     report("level_dbmv", 20 * math.log10(level * 1e3))
 
