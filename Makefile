@@ -6,7 +6,7 @@ CELLS := wakdet_gain wakdet_cmbias wakdet_short wakdet_rect_core wakdet_rect_in 
          wakdet_det_load wakdet_ptat wakdet_dac5 wakdet_comp
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl clean setup channel
+.PHONY: all netlist rtl clean setup channel test
 
 all: netlist rtl
 
@@ -29,7 +29,6 @@ build/rtl/wakdet_cal_cosim.vvp: rtl/wakdet_cal.sv benches/wakdet_cal_cosim.sv
 clean:
 	rm -rf build
 
-.PHONY: test
 test:
 	bash tests/check.sh
 
