@@ -4,7 +4,7 @@ wakdet channel bench
 .param amp=0.02
 .param t_tone=17u
 .param t_stop=28u
-.param t_en=0.5u
+.param t_en=0.55u
 .param phase_error=0
 .param fif=1.2e6
 .param vcm={vdd/2}
@@ -22,12 +22,14 @@ vdd vdd 0 {vdd}
 .tran 2n {t_stop} 0 5n
 
 .control
-save v(vdet) v(busy) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd) v(xdut.xanalog.tap8) v(xdut.xanalog.vth) v(ip_s) v(in_s)
+save v(vdet) v(busy) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd) v(xdut.xanalog.tap8) v(xdut.xanalog.tap9) v(xdut.xanalog.vth) v(ip_s) v(in_s)
 run
 let idd = -i(vdd)
 let tone = v(ip_s) - v(in_s)
+let vtap = v(xdut.xanalog.tap8)
+let vstep = v(xdut.xanalog.tap9) - v(xdut.xanalog.tap8)
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt v(vdet) v(busy) v(code0) v(code1) v(code2) v(code3) v(code4) idd v(xdut.xanalog.tap8) v(xdut.xanalog.vth) tone
+wrdata channel.txt v(vdet) v(busy) v(code0) v(code1) v(code2) v(code3) v(code4) idd vtap vstep v(xdut.xanalog.vth) tone
 .endc
 .end

@@ -1,14 +1,16 @@
 wakdet flag bench
-* whole channel, margin code 3: the tone amplitude at which busy rises
+* whole channel: 20 us quiet after calibration, then a staircase of tone levels
 
-* The tone rises by ramp_db per microsecond from ramp_start after calibration.
-* The detector's two poles lag the ramp by about 1.8 us, so the level reads
-* about 0.9 dB high, and alike at every corner to within 0.2 dB.
-.param ramp_start=5m
-.param ramp_db=0.5
-.param t_tone=17u
-.param t_stop=43u
-.param t_en=0.5u
+* The staircase starts a few dB under the lowest level expected at the run's
+* temperature, so each corner reads its own window, and each stair dwells long
+* enough for vdet to settle. The measurement takes the threshold from vdet at
+* the decision that raised busy and the static curve from the settled stairs.
+.param t_en=0.55u
+.param t_tone=37u
+.param stair_db=3
+.param stair_count=4
+.param dwell=5u
+.param t_stop={t_tone + stair_count*dwell}
 .param phase_error=0
 .param fif=1.2e6
 .param vcm={vdd/2}
@@ -17,8 +19,13 @@ wakdet flag bench
 .include benches/wakdet_cal.inc
 
 vdd vdd 0 {vdd}
-.func ramp_level(t) {ramp_start*pow(10, ramp_db*1e6*max(t - t_tone, 0)/20)}
-.func tone_level(t) {ramp_level(t)*min(max((t - t_tone)/100n, 0), 1)}
+
+* stair levels, differential peak, 100 ns between stairs
+.func stair_index(t) {floor(max(t - t_tone, 0)/dwell)}
+.func stair_ramp(t) {min(max((t - t_tone - stair_index(t)*dwell)/100n, 0), 1)}
+.func stair_db_at(t) {stair_db*min(max(stair_index(t) - 1 + stair_ramp(t), 0), stair_count - 1)}
+blevel level 0 v={(time < t_tone) ? 0 : 1e-3*pow(10, ((temper < 0) ? 12 : (temper > 60) ? 17 : 14)/20 + stair_db_at(time)/20)}
+.func tone_level(t) {v(level)*min(max((t - t_tone)/100n, 0), 1)}
 .include benches/tone.inc
 .include benches/pins.inc
 
@@ -27,11 +34,14 @@ vdd vdd 0 {vdd}
 .tran 2n {t_stop} 0 5n
 
 .control
-save v(vdet) v(busy) v(ip_s) v(in_s) v(code0) v(code1) v(code2) v(code3) v(code4)
+save v(vdet) v(busy) v(level) v(ip_s) v(in_s) v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(xdut.xanalog.tap8) v(xdut.xanalog.tap9)
 run
 let tone = v(ip_s) - v(in_s)
+let vtap = v(xdut.xanalog.tap8)
+let vstep = v(xdut.xanalog.tap9) - v(xdut.xanalog.tap8)
 set wr_singlescale
 set wr_vecnames
-wrdata flag.txt v(vdet) v(busy) tone v(code0) v(code1) v(code2) v(code3) v(code4)
+wrdata flag.txt v(vdet) v(busy) v(level) tone v(code0) v(code1) v(code2) v(code3) v(code4) vtap vstep
 .endc
 .end

@@ -12,8 +12,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, columns):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path):
+    """Every column of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
     if not os.path.isfile(path):
         raise MeasureError(f"no data file {path}")
     with open(path) as handle:
@@ -26,15 +26,19 @@ def read_table(path, columns):
         raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns under {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
-    names = [name.lower() for name in header]
+    if header[0].lower() != "time" or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: the first column is not a rising time")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+def read_table(path, columns):
+    """The named columns of an ngspice wrdata file, time first."""
+    everything = read_columns(path)
     table = {}
     for column in columns:
-        if column.lower() not in names:
-            raise MeasureError(f"{path}: no column {column} in {header}")
-        table[column] = data[:, names.index(column.lower())]
-    time = table[columns[0]]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        if column.lower() not in everything:
+            raise MeasureError(f"{path}: no column {column} in {sorted(everything)}")
+        table[column] = everything[column.lower()]
     return table
 
 
@@ -84,13 +88,28 @@ def peak_to_peak(time, value, start, stop):
     return float(np.max(value[mask]) - np.min(value[mask]))
 
 
-def detrended(time, value, start, stop):
-    """Times and samples over [start, stop], the samples less their least-squares line, and its slope."""
-    mask = (time >= start) & (time <= stop)
-    if np.count_nonzero(mask) < 10:
-        raise MeasureError(f"too few points between {start:g} and {stop:g}")
-    slope, offset = np.polyfit(time[mask], value[mask], 1)
-    return time[mask], value[mask] - (slope * time[mask] + offset), float(slope)
+def settled_final(time, value, stop, window, band, longest_tau=20e-6, extrapolate=False):
+    """Mean of value over the window that ends at stop, failing if the tail beyond it may exceed band/10.
+
+    Three windows of equal length end at stop. Their means step by d1 and then d2;
+    a decaying tail leaves about d2*q/(1 - q) beyond the last window, with
+    q = d2/d1, which extrapolate adds to the mean. A record whose last step is
+    below what a longest_tau tail worth band/10 would give counts as flat.
+    """
+    if not band > 0:
+        raise MeasureError("band must be positive")
+    means = [window_mean(time, value, stop - (3 - index) * window, stop - (2 - index) * window) for index in range(3)]
+    first, last = means[1] - means[0], means[2] - means[1]
+    allowed = band / 10
+    if abs(last) <= allowed * window / longest_tau:
+        return means[2]
+    if first * last <= 0 or abs(last) >= abs(first):
+        raise MeasureError(f"not settled at {stop:g}: the means step by {first:.3g} and then {last:.3g}")
+    ratio = last / first
+    tail = last * ratio / (1 - ratio)
+    if abs(tail) > allowed:
+        raise MeasureError(f"not settled at {stop:g}: about {tail:.3g} still to come against {allowed:.3g}")
+    return means[2] + tail if extrapolate else means[2]
 
 
 def tone_amplitude(time, value, frequency, start, stop, base=None):
@@ -127,6 +146,11 @@ def code_at(table, moment, vdd):
 
 
 IF_HZ = 1.2e6
+CLOCK_PERIOD = 100e-9
+DECISION_LEAD = 3e-9
+BIT_TIME = 8 * CLOCK_PERIOD
+GUARD_TIME = 11 * CLOCK_PERIOD
+SETTLE_WINDOW = 3 / IF_HZ
 CODE_COLUMNS = [f"v(code{bit})" for bit in range(5)]
 
 
@@ -138,61 +162,123 @@ def first_tone_index(tone):
     return int(tone_on[0])
 
 
-def channel(folder, vdd):
-    """Calibration codes, detection and settling after the tone starts."""
-    table = read_table(os.path.join(folder, "channel.txt"),
-                       ["time", "v(vdet)", "v(busy)", "idd", "v(xdut.xanalog.tap8)", "tone"] + CODE_COLUMNS)
-    time, vdet, busy = table["time"], table["v(vdet)"], table["v(busy)"]
+def tone_start_time(tone, time):
+    first = first_tone_index(tone)
+    return time[first - 1] if first > 0 else time[0]
 
-    # tone start and SAR start
-    first = first_tone_index(table["tone"])
-    tone_start = time[first - 1] if first > 0 else time[0]
-    code_seen = np.zeros(len(time), dtype=bool)
+
+def search_start(table, vdd):
+    """Time of the first trial code, which starts the search."""
+    code_seen = np.zeros(len(table["time"]), dtype=bool)
     for column in CODE_COLUMNS:
         code_seen |= logic_level(table[column], vdd)
     if not code_seen.any():
         raise MeasureError("the DAC code never left 0")
-    sar_start = time[np.nonzero(code_seen)[0][0]]
+    return table["time"][np.nonzero(code_seen)[0][0]]
 
-    # SAR codes at the end of each bit
+
+def rising_edges(time, value, level, start):
+    """Number of rising crossings of level after start."""
+    above = value[time >= start] > level
+    return int(np.count_nonzero(above[1:] & ~above[:-1]))
+
+
+def held_high_from(time, busy, start, vdd):
+    """Time after start from which busy stays high to the end of the record."""
+    high = logic_level(busy, vdd)
+    if not high[-1]:
+        raise MeasureError("busy is low at the end of the record")
+    low = np.nonzero(~high & (time >= start))[0]
+    if len(low) == 0:
+        raise MeasureError("busy is already high when the tone starts")
+    return crossing(time, busy, vdd / 2, "rise", after=time[low[-1]])
+
+
+def report_search(table, vdd, sar_start):
+    """Trial code at the end of each bit and vdet against the deck's tap before the search."""
     for index in range(5):
-        report(f"sar_code_{index + 1}", code_at(table, sar_start + 0.75e-6 + index * 0.8e-6, vdd))
+        report(f"sar_code_{index + 1}", code_at(table, sar_start + (index + 0.95) * BIT_TIME, vdd))
+
     # just before the first trial code, which kicks the string through the DAC
-    before = sar_start - 50e-9
-    report("vdet_tap8_mv_at_sar", 1e3 * (np.interp(before, time, vdet)
-                                         - np.interp(before, time, table["v(xdut.xanalog.tap8)"])))
+    before = sar_start - CLOCK_PERIOD / 2
+    report("vdet_tap_mv_at_sar", 1e3 * (np.interp(before, table["time"], table["v(vdet)"])
+                                        - np.interp(before, table["time"], table["vtap"])))
+
+
+def channel(folder, vdd):
+    """Calibration codes, detection and settling after the tone starts."""
+    table = read_table(os.path.join(folder, "channel.txt"),
+                       ["time", "v(vdet)", "v(busy)", "idd", "vtap", "tone"] + CODE_COLUMNS)
+    time, vdet, busy = table["time"], table["v(vdet)"], table["v(busy)"]
+    tone_start = tone_start_time(table["tone"], time)
+    sar_start = search_start(table, vdd)
+    report_search(table, vdd, sar_start)
     report("held_code", code_at(table, tone_start, vdd))
 
     # busy must stay low without a tone
-    calibration_end = sar_start + 5 * 0.8e-6 + 1.2e-6
+    calibration_end = sar_start + 5 * BIT_TIME + GUARD_TIME
     if calibration_end > tone_start:
         raise MeasureError("the tone starts before calibration ends")
     quiet = (time > calibration_end) & (time < tone_start)
     if np.any(logic_level(busy[quiet], vdd)):
         raise MeasureError("busy is high with no tone")
-    report("detect_us", 1e6 * (crossing(time, busy, vdd / 2, "rise", after=tone_start) - tone_start))
+    report("busy_rises", rising_edges(time, busy, vdd / 2, tone_start))
+    report("detect_us", 1e6 * (held_high_from(time, busy, tone_start, vdd) - tone_start))
 
-    # settling to 10% of the step
-    final_start = time[-1] - 3 / IF_HZ
+    # final value from a settled end, then 10% settling
     initial = window_mean(time, vdet, tone_start - 1e-6, tone_start)
-    final = window_mean(time, vdet, final_start, time[-1])
-    report("step_mv", 1e3 * (final - initial))
-    if final - initial <= 0:
+    rough = window_mean(time, vdet, time[-1] - SETTLE_WINDOW, time[-1])
+    if rough - initial <= 0:
         raise MeasureError("vdet did not rise with the tone")
-    report("settle_us", 1e6 * settle_time(time, vdet, tone_start, final, 0.1 * (final - initial)))
-    window, residual, slope = detrended(time, vdet, final_start, time[-1])
-    report("drift_mv_per_us", slope * 1e-3)
-    report("ripple_pct", 100 * peak_to_peak(window, residual, final_start, time[-1]) / (final - initial))
-    report("idd_ua", 1e6 * window_mean(time, table["idd"], final_start, time[-1]))
+    final = settled_final(time, vdet, time[-1], SETTLE_WINDOW, 0.1 * (rough - initial))
+    step = final - initial
+    report("step_mv", 1e3 * step)
+    report("settle_us", 1e6 * settle_time(time, vdet, tone_start, final, 0.1 * step))
+    report("ripple_pct", 100 * peak_to_peak(time, vdet, time[-1] - SETTLE_WINDOW, time[-1]) / step)
+    report("idd_ua", 1e6 * window_mean(time, table["idd"], time[-1] - SETTLE_WINDOW, time[-1]))
 
 
 def channel_pre(folder, vdd):
-    """Tone present from enable: held code and busy after calibration."""
+    """Tone present from enable: held code, busy low through calibration and high after it."""
     table = read_table(os.path.join(folder, "channel.txt"), ["time", "v(busy)"] + CODE_COLUMNS)
     time, busy = table["time"], table["v(busy)"]
-    end = time[-1] - 1e-6
+    calibration_end = search_start(table, vdd) + 5 * BIT_TIME + GUARD_TIME
+    if calibration_end > time[-1] - 1e-6:
+        raise MeasureError("the record ends within 1 us of the end of calibration")
+    if np.any(logic_level(busy[time < calibration_end - GUARD_TIME], vdd)):
+        raise MeasureError("busy is high during calibration")
     report("held_code", code_at(table, time[-1], vdd))
-    report("busy_end", float(np.all(logic_level(busy[time >= end], vdd))))
+    report("busy_end", float(np.all(logic_level(busy[time >= time[-1] - 1e-6], vdd))))
+
+
+def quiet_figures(table, vdd, until):
+    """vdet over the search and for 20 us after calibration, and busy in those 20 us, with no tone before until."""
+    time, vdet, busy = table["time"], table["v(vdet)"], table["v(busy)"]
+    sar_start = search_start(table, vdd)
+    report_search(table, vdd, sar_start)
+    calibration_end = sar_start + 5 * BIT_TIME + GUARD_TIME
+    if calibration_end + 20e-6 > until:
+        raise MeasureError("the quiet record ends within 20 us of the end of calibration")
+    report("held_code", code_at(table, calibration_end, vdd))
+    step = window_mean(time, table["vstep"], calibration_end, calibration_end + 20e-6)
+    if not step > 0:
+        raise MeasureError("the DAC step is not positive")
+
+    # vdet as the comparator sees it, a clock period at a time
+    def vdet_at(moment):
+        return window_mean(time, vdet, moment - CLOCK_PERIOD, moment)
+
+    first = vdet_at(sar_start + CLOCK_PERIOD)
+    last = vdet_at(sar_start + 5 * BIT_TIME)
+    print(f"vdet moved {1e3 * (last - first):+.3f} mV over the search, step {1e3 * step:.3f} mV")
+    report("search_drift_steps", abs(last - first) / step)
+    after = vdet_at(calibration_end + CLOCK_PERIOD)
+    moments = calibration_end + CLOCK_PERIOD * np.arange(2, 201)
+    excursion = max((vdet_at(moment) - after for moment in moments), key=abs)
+    print(f"vdet moved at most {1e3 * excursion:+.3f} mV in the 20 us after calibration")
+    report("quiet_drift_steps", abs(excursion) / step)
+    window = (time > calibration_end) & (time <= calibration_end + 20e-6)
+    report("busy_quiet", float(np.any(logic_level(busy[window], vdd))))
 
 
 SWEEP_STEPS_MV = [5, 7, 10, 14, 20, 28, 35, 42, 50]
@@ -244,71 +330,141 @@ def sweep(folder, vdd):
 
 
 def ripple(folder, vdd):
-    """Peak-to-peak ripple and its IF lines as a share of the output step."""
-    table = read_table(os.path.join(folder, "ripple.txt"), ["time", "v(vdet)", "tone"])
+    """Peak-to-peak ripple with the comparator clocked, and its IF lines, as a share of the output step."""
+    table = read_table(os.path.join(folder, "ripple.txt"), ["time", "v(vdet)", "tone", "v(clk)"])
     time, vdet = table["time"], table["v(vdet)"]
-    tone_start = time[first_tone_index(table["tone"])]
-    start, stop = time[-1] - 3 / IF_HZ, time[-1]
-    step = window_mean(time, vdet, start, stop) - window_mean(time, vdet, tone_start - 1e-6, tone_start)
-    if step <= 0:
-        raise MeasureError("vdet did not rise with the tone")
-    report("step_mv", 1e3 * step)
+    tone_start = tone_start_time(table["tone"], time)
+    clock_start = crossing(time, table["v(clk)"], vdd / 2, "rise", after=tone_start)
+    start, stop = time[-1] - SETTLE_WINDOW, time[-1]
+    if clock_start > start:
+        raise MeasureError("the clock starts inside the ripple window")
 
-    # residual settling is drift, not ripple: take a fitted line out first
-    window, residual, slope = detrended(time, vdet, start, stop)
-    report("drift_mv_per_us", slope * 1e-3)
-    report("ripple_pct", 100 * peak_to_peak(window, residual, start, stop) / step)
+    # settled before the clock starts
+    initial = window_mean(time, vdet, tone_start - 1e-6, tone_start)
+    rough = window_mean(time, vdet, clock_start - 1 / IF_HZ, clock_start)
+    if rough - initial <= 0:
+        raise MeasureError("vdet did not rise with the tone")
+    settled_final(time, vdet, clock_start, 1 / IF_HZ, 0.1 * (rough - initial))
+
+    # ripple with the clock running, no line removed
+    step = window_mean(time, vdet, start, stop) - initial
+    report("step_mv", 1e3 * step)
+    report("ripple_pct", 100 * peak_to_peak(time, vdet, start, stop) / step)
     for multiple, name in ((1, "if"), (2, "2if"), (4, "4if")):
-        line = tone_amplitude(window, residual, multiple * IF_HZ, start, stop, base=IF_HZ)
+        line = tone_amplitude(time, vdet, multiple * IF_HZ, start, stop, base=IF_HZ)
         report(f"line_{name}_pct", 100 * line / step)
 
 
-BIAS_NODES = ["vgb", "g_ip", "g_in", "g_qp", "g_qn", "vbn", "vbp", "gi_p", "gi_n", "gq_p", "gq_n"]
-
-
-def worst_settling(time, traces, start, tail):
-    """Latest 1% settling after start among traces, each against its mean over tail."""
-    worst_name, worst = None, -1.0
-    for name, value in traces.items():
-        final = window_mean(time, value, time[-1] - tail, time[-1])
-        settle = settle_time(time, value, start, final, 0.01 * abs(final))
-        if settle > worst:
-            worst_name, worst = name, settle
-    return worst_name, worst
+def node_name(column):
+    """v(xdut.xload.rtop) as xload_rtop."""
+    name = column[2:-1] if column.startswith("v(") and column.endswith(")") else column
+    return name.removeprefix("xdut.").replace(".", "_")
 
 
 def bias(folder, vdd):
-    """1% settling of every bias after the enable edge."""
-    columns = ["time", "v(en)"] + [f"v(xdut.{node})" for node in BIAS_NODES]
-    table = read_table(os.path.join(folder, "bias.txt"), columns)
+    """1% settling after the enable edge of every node that the deck wrote after v(en)."""
+    table = read_columns(os.path.join(folder, "bias.txt"))
+    if "v(en)" not in table:
+        raise MeasureError("no column v(en)")
     time = table["time"]
+    nodes = [column for column in table if column not in ("time", "v(en)")]
+    if not nodes:
+        raise MeasureError("no bias node in the record")
     enable = crossing(time, table["v(en)"], vdd / 2, "rise")
-    traces = {node: table[f"v(xdut.{node})"] for node in BIAS_NODES}
-    for node, value in traces.items():
-        final = window_mean(time, value, time[-1] - 0.5e-6, time[-1])
-        report(f"{node}_v", final)
-        report(f"{node}_settle_us", 1e6 * settle_time(time, value, enable, final, 0.01 * abs(final)))
-    name, worst = worst_settling(time, traces, enable, 0.5e-6)
-    print(f"slowest bias: {name}")
-    report("settle_us", 1e6 * worst)
+    settling = {}
+    for column in nodes:
+        value = table[column]
+        rough = window_mean(time, value, time[-1] - 0.5e-6, time[-1])
+        if abs(rough) < 1e-3:
+            raise MeasureError(f"{column} ends at {rough:g} V, too near 0 V for a 1% band")
+        try:
+            final = settled_final(time, value, time[-1], 1e-6, 0.01 * abs(rough))
+        except MeasureError as error:
+            raise MeasureError(f"{column}: {error}")
+        name = node_name(column)
+        settling[name] = settle_time(time, value, enable, final, 0.01 * abs(final))
+        report(f"{name}_v", final)
+        report(f"{name}_settle_us", 1e6 * settling[name])
+    slowest = max(settling, key=settling.get)
+    print(f"slowest bias: {slowest}")
+    report("settle_us", 1e6 * settling[slowest])
+
+
+def stairs(time, level):
+    """(start, stop, level) of each run of one non-zero level."""
+    edges = np.nonzero(np.diff(level) != 0)[0] + 1
+    bounds = np.concatenate(([0], edges, [len(level)]))
+    runs = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        if level[begin] > 0 and end - begin > 1:
+            runs.append((time[begin], time[end - 1], float(level[begin])))
+    return runs
 
 
 def flag(folder, vdd):
-    """Tone level in dBmV at which busy rises on the rising ramp."""
-    table = read_table(os.path.join(folder, "flag.txt"), ["time", "v(vdet)", "v(busy)", "tone"] + CODE_COLUMNS)
-    time, busy, tone = table["time"], table["v(busy)"], table["tone"]
-    tone_start = time[first_tone_index(tone)]
+    """Tone level in dBmV at which busy rises, against the settled staircase of vdet.
+
+    The threshold in vdet terms lies between vdet at the evaluation whose
+    decision raised busy, a clock period before busy rose, and vdet at the one
+    before it; the midpoint is taken. Each stair's settled vdet gives the
+    detector's static curve, and the level is where that curve, interpolated in
+    log(vdet - quiet level) against log(amplitude), meets the threshold, so the
+    filter's lag does not enter.
+    """
+    table = read_table(os.path.join(folder, "flag.txt"),
+                       ["time", "v(vdet)", "v(busy)", "v(level)", "tone", "vtap", "vstep"] + CODE_COLUMNS)
+    time, vdet, busy, level = table["time"], table["v(vdet)"], table["v(busy)"], table["v(level)"]
+    tone_start = tone_start_time(table["tone"], time)
+    quiet_figures(table, vdd, tone_start)
     if np.any(logic_level(busy[time < tone_start], vdd)):
         raise MeasureError("busy is high before the tone")
-    report("held_code", code_at(table, tone_start, vdd))
-    rise = crossing(time, busy, vdd / 2, "rise", after=tone_start)
-    if rise - tone_start < 2e-6:
-        raise MeasureError("busy rose within 2 us of the ramp start, so the level is below it")
+    quiet_level = window_mean(time, vdet, tone_start - 1e-6, tone_start)
 
-    # envelope over the IF period before the rise
-    level = tone_amplitude(time, tone, IF_HZ, rise - 1 / IF_HZ, rise)
-    report("level_mv", 1e3 * level)
-    report("level_dbmv", 20 * math.log10(level * 1e3))
+    # settled vdet of each stair
+    runs = stairs(time, level)
+    if len(runs) < 2:
+        raise MeasureError(f"{len(runs)} stairs in the record")
+    settled = []
+    for begin, end, amplitude in runs:
+        stop = end - 10e-9
+        seen = tone_amplitude(time, table["tone"], IF_HZ, stop - SETTLE_WINDOW, stop)
+        if abs(seen - amplitude) > 0.02 * amplitude:
+            raise MeasureError(f"tone of {seen:g} on a stair of {amplitude:g}")
+        value = window_mean(time, vdet, stop - SETTLE_WINDOW / 3, stop)
+        settled.append(value)
+        print(f"stair {1e3 * amplitude:.3f} mV: vdet {1e3 * (value - quiet_level):+.3f} mV over the quiet level")
+
+    # threshold between the last evaluation that did not trip and the one that did
+    rise = crossing(time, busy, vdd / 2, "rise", after=tone_start)
+    tripped = np.interp(rise - CLOCK_PERIOD - DECISION_LEAD, time, vdet) - quiet_level
+    untripped = np.interp(rise - 2 * CLOCK_PERIOD - DECISION_LEAD, time, vdet) - quiet_level
+    threshold = (tripped + untripped) / 2
+    print(f"threshold between {1e3 * untripped:.3f} and {1e3 * tripped:.3f} mV over the quiet level")
+    report("threshold_mv", 1e3 * threshold)
+    above = [index for index, value in enumerate(settled) if value - quiet_level >= threshold]
+    if not above:
+        raise MeasureError("busy rose below every settled stair")
+    upper = above[0]
+    if upper == 0:
+        raise MeasureError("the first stair is already above the threshold")
+    lower = upper - 1
+    if rise < runs[upper][0]:
+        raise MeasureError("busy rose before the stair that crosses the threshold")
+    # extrapolate the two stairs' tails, at most 10% of each
+    for index in (lower, upper):
+        settled[index] = settled_final(time, vdet, runs[index][1] - 10e-9, SETTLE_WINDOW / 3,
+                                       settled[index] - quiet_level, extrapolate=True)
+    if not settled[lower] - quiet_level < threshold <= settled[upper] - quiet_level:
+        raise MeasureError("the settled stairs do not bracket the threshold")
+
+    # interpolate the static curve in log-log
+    low, high = settled[lower] - quiet_level, settled[upper] - quiet_level
+    if low <= 0:
+        raise MeasureError("the stair below the threshold is not above the quiet level")
+    share = math.log(threshold / low) / math.log(high / low)
+    amplitude = math.exp(math.log(runs[lower][2]) + share * math.log(runs[upper][2] / runs[lower][2]))
+    report("level_mv", 1e3 * amplitude)
+    report("level_dbmv", 20 * math.log10(amplitude * 1e3))
 
 
 BENCHES = {"flag": flag, "channel": channel, "channel_pre": channel_pre, "sweep": sweep, "ripple": ripple, "bias": bias}

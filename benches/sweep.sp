@@ -1,7 +1,7 @@
 wakdet sweep bench
 * gain, rectifier and load: vdet against tone amplitude from 5 to 50 mV
 
-.param t_en=0.5u
+.param t_en=0.55u
 .param t_tone=6u
 .param phase_error=0
 .param fif=1.2e6

@@ -104,23 +104,70 @@ class Tables(unittest.TestCase):
                 measure.read_table(path, ["time", "v(b)"])
 
 
-def channel_record(busy_rise, busy_early=False, tone_start=17e-6):
-    """A channel record: SAR from 10.5 us, held code 11, tone at tone_start."""
-    vdd = 1.8
-    time = np.arange(0, 28e-6, 5e-9)
+def two_pole(time, drive, first_tau, second_tau):
+    """drive through two real poles, by exact steps on the record's grid."""
+    out = np.empty(len(time))
+    inner = outer = drive[0]
+    out[0] = outer
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        inner += (drive[index] - inner) * (1 - math.exp(-step / first_tau))
+        outer += (inner - outer) * (1 - math.exp(-step / second_tau))
+        out[index] = outer
+    return out
+
+
+def code_columns(time, vdd, sar_start=10.5e-6, held=11):
+    """Trial code 15 from sar_start, then the held code from the end of the search."""
     code = np.zeros(len(time), dtype=int)
-    sar = time >= 10.5e-6
-    code[sar] = 15
-    code[time >= 15.5e-6] = 11
-    busy = np.where(time >= busy_rise, vdd, 0.0)
-    if busy_early:
-        busy = np.where((time > 16e-6) & (time < 16.5e-6), vdd, busy)
+    code[time >= sar_start] = 15
+    code[time >= sar_start + 5 * measure.BIT_TIME] = held
+    return {f"v(code{bit})": np.where((code >> bit) & 1, vdd, 0.0) for bit in range(5)}
+
+
+class SettledFinal(unittest.TestCase):
+    def test_settled_exponential(self):
+        time = np.linspace(0, 20e-6, 20001)
+        value = 0.5 * (1 - np.exp(-time / 1e-6))
+        self.assertAlmostEqual(measure.settled_final(time, value, 20e-6, 1e-6, 0.005), 0.5, places=5)
+
+    def test_slow_tail_fails(self):
+        # 98% with 0.2 us and 2% with 5 us: the last 0.5 us of 8 us still lacks 0.4%
+        time = np.linspace(0, 8e-6, 8001)
+        value = 0.5 * (1 - 0.98 * np.exp(-time / 0.2e-6) - 0.02 * np.exp(-time / 5e-6))
+        with self.assertRaises(measure.MeasureError):
+            measure.settled_final(time, value, 8e-6, 0.5e-6, 0.005)
+
+    def test_linear_drift_fails(self):
+        time = np.linspace(0, 10e-6, 10001)
+        with self.assertRaises(measure.MeasureError):
+            measure.settled_final(time, 0.5 + 1e3 * time, 10e-6, 1e-6, 0.05)
+
+    def test_tail_estimate(self):
+        # 1% of a 1 V step still to come with a 1 us tail: passes a 20% band, fails a 5% band
+        time = np.linspace(0, 10e-6, 10001)
+        value = 1 - 0.01 * np.exp(-(time - 6e-6) / 1e-6)
+        last_window = 1 - 0.01 * (math.exp(0.5) - 1) / 0.5
+        self.assertAlmostEqual(measure.settled_final(time, value, 6e-6, 0.5e-6, 0.2), last_window, delta=1e-4)
+        with self.assertRaises(measure.MeasureError):
+            measure.settled_final(time, value, 6e-6, 0.5e-6, 0.05)
+
+
+def channel_record(busy_edges, tone_start=17e-6, stop=28e-6, tail=0.0, ripple=0.0):
+    """A channel record: search from 10.5 us, held code 11, tone at tone_start, busy high within each edge pair."""
+    vdd = 1.8
+    time = np.arange(0, stop, 5e-9)
+    busy = np.zeros(len(time))
+    for rise, fall in busy_edges:
+        busy[(time >= rise) & (time < fall)] = vdd
     tone = np.where(time >= tone_start, 0.02 * np.sin(2 * math.pi * 1.2e6 * (time - tone_start)), 0.0)
-    vdet = 0.15 + np.where(time >= tone_start, 0.05 * (1 - np.exp(-(time - tone_start) / 1e-6)), 0.0)
+    since = np.maximum(time - tone_start, 0)
+    vdet = 0.15 + np.where(time >= tone_start, 0.05 * (1 - np.exp(-since / 1e-6))
+                           + tail * 0.05 * (1 - np.exp(-since / 20e-6))
+                           + ripple / 2 * np.sin(2 * math.pi * 4.8e6 * since), 0.0)
     columns = {"time": time, "v(vdet)": vdet, "v(busy)": busy, "idd": np.full(len(time), 150e-6),
-               "v(xdut.xanalog.tap8)": np.full(len(time), 0.149), "tone": tone}
-    for bit in range(5):
-        columns[f"v(code{bit})"] = np.where((code >> bit) & 1, vdd, 0.0)
+               "vtap": np.full(len(time), 0.149), "vstep": np.full(len(time), 3.75e-3), "tone": tone}
+    columns.update(code_columns(time, vdd))
     return columns
 
 
@@ -129,29 +176,62 @@ class Channel(unittest.TestCase):
         return run_bench(bench, "channel.txt", columns)
 
     def test_known_record(self):
-        status, figures = self.run_channel(channel_record(busy_rise=19.5e-6))
+        status, figures = self.run_channel(channel_record([(19.5e-6, 1)]))
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["detect_us"], 2.5, delta=0.01)
         self.assertAlmostEqual(figures["settle_us"], math.log(10), delta=0.02)
+        self.assertAlmostEqual(figures["step_mv"], 50, delta=0.01)
         self.assertEqual(figures["held_code"], 11)
         self.assertEqual(figures["sar_code_1"], 15)
+        self.assertEqual(figures["busy_rises"], 1)
         self.assertAlmostEqual(figures["idd_ua"], 150, delta=0.01)
-        self.assertAlmostEqual(figures["vdet_tap8_mv_at_sar"], 1.0, delta=0.01)
-        self.assertLess(figures["ripple_pct"], 0.5)
+        self.assertAlmostEqual(figures["vdet_tap_mv_at_sar"], 1.0, delta=0.01)
+        self.assertLess(figures["ripple_pct"], 0.05)
+
+    def test_chattering_busy_reads_last_rise(self):
+        edges = [(18.7e-6, 18.8e-6), (19.0e-6, 19.3e-6), (19.5e-6, 1)]
+        status, figures = self.run_channel(channel_record(edges))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["detect_us"], 2.5, delta=0.01)
+        self.assertEqual(figures["busy_rises"], 3)
+
+    def test_busy_low_at_end_fails(self):
+        status, _ = self.run_channel(channel_record([(19.5e-6, 27e-6)]))
+        self.assertEqual(status, 1)
 
     def test_busy_without_tone_fails(self):
-        status, _ = self.run_channel(channel_record(busy_rise=19.5e-6, busy_early=True))
+        status, _ = self.run_channel(channel_record([(16e-6, 16.5e-6), (19.5e-6, 1)]))
         self.assertEqual(status, 1)
 
     def test_no_busy_fails(self):
-        status, _ = self.run_channel(channel_record(busy_rise=30e-6))
+        status, _ = self.run_channel(channel_record([]))
         self.assertEqual(status, 1)
 
+    def test_slow_tail_fails(self):
+        # a 20% tail with 20 us would read about 3 us instead of 13.9 us
+        status, _ = self.run_channel(channel_record([(19.5e-6, 1)], tail=0.2))
+        self.assertEqual(status, 1)
+
+    def test_known_ripple(self):
+        for ripple, expected in ((1e-3, 2.0), (2e-3, 4.0)):
+            status, figures = self.run_channel(channel_record([(19.5e-6, 1)], ripple=ripple))
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["ripple_pct"], expected, delta=0.1)
+
     def test_tone_from_enable(self):
-        status, figures = self.run_channel(channel_record(busy_rise=16.5e-6, tone_start=0.0), "channel_pre")
+        status, figures = self.run_channel(channel_record([(16.0e-6, 1)], tone_start=0.0), "channel_pre")
         self.assertEqual(status, 0)
         self.assertEqual(figures["busy_end"], 1)
         self.assertEqual(figures["held_code"], 11)
+
+    def test_tone_from_enable_not_flagged(self):
+        status, figures = self.run_channel(channel_record([], tone_start=0.0), "channel_pre")
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["busy_end"], 0)
+
+    def test_busy_stuck_high_fails(self):
+        status, _ = self.run_channel(channel_record([(0.0, 1)], tone_start=0.0), "channel_pre")
+        self.assertEqual(status, 1)
 
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -181,36 +261,39 @@ def run_bench(bench, name, columns):
     return status, figures
 
 
+def ripple_record(ripple=0.5e-3, drift=0.0, clock_start=17.5e-6, step=0.1):
+    vdd = 1.8
+    time = np.arange(0, 21e-6, 2e-9)
+    on = time >= 10e-6
+    since = np.maximum(time - 10e-6, 0)
+    vdet = 0.15 + np.where(on, step * (1 - np.exp(-since / 0.8e-6)) + drift * since, 0.0)
+    clocked = time >= clock_start
+    vdet = vdet + np.where(clocked, ripple / 2 * np.sin(2 * math.pi * 2.4e6 * time), 0.0)
+    tone = np.where(on, 0.02 * np.sin(2 * math.pi * 1.2e6 * time), 0.0)
+    clock = np.where(clocked & ((time - clock_start) % 100e-9 < 50e-9), vdd, 0.0)
+    return {"time": time, "v(vdet)": vdet, "tone": tone, "v(clk)": clock}
+
+
 class Ripple(unittest.TestCase):
     def test_known_ripple(self):
-        time = np.arange(0, 13e-6, 2e-9)
-        on = time >= 4e-6
-        vdet = 0.15 + np.where(on, 0.1 + 0.5e-3 * np.sin(2 * math.pi * 2.4e6 * time), 0.0)
-        tone = np.where(on, 0.02 * np.sin(2 * math.pi * 1.2e6 * time), 0.0)
-        status, figures = run_bench("ripple", "ripple.txt", {"time": time, "v(vdet)": vdet, "tone": tone})
-        self.assertEqual(status, 0)
-        self.assertAlmostEqual(figures["step_mv"], 100, delta=0.1)
-        self.assertAlmostEqual(figures["ripple_pct"], 1.0, delta=0.05)
-        self.assertAlmostEqual(figures["line_2if_pct"], 0.5, delta=0.01)
-        self.assertLess(figures["line_if_pct"], 0.01)
+        for ripple, expected in ((0.5e-3, 0.5), (1e-3, 1.0)):
+            status, figures = run_bench("ripple", "ripple.txt", ripple_record(ripple))
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["step_mv"], 100, delta=0.1)
+            self.assertAlmostEqual(figures["ripple_pct"], expected, delta=0.03)
+            self.assertAlmostEqual(figures["line_2if_pct"], expected / 2, delta=0.01)
+            self.assertLess(figures["line_if_pct"], 0.01)
 
-    def test_drift_is_not_ripple(self):
-        time = np.arange(0, 13e-6, 2e-9)
-        on = time >= 4e-6
-        drift = 500.0 * np.maximum(time - 4e-6, 0)
-        vdet = 0.15 + np.where(on, 0.1 + 0.5e-3 * np.sin(2 * math.pi * 2.4e6 * time), 0.0) + drift
-        tone = np.where(on, 0.02 * np.sin(2 * math.pi * 1.2e6 * time), 0.0)
-        status, figures = run_bench("ripple", "ripple.txt", {"time": time, "v(vdet)": vdet, "tone": tone})
-        self.assertEqual(status, 0)
-        self.assertAlmostEqual(figures["drift_mv_per_us"], 0.5, delta=0.03)
-        self.assertAlmostEqual(figures["ripple_pct"] * figures["step_mv"] / 100, 1.0, delta=0.05)
+    def test_drift_fails(self):
+        status, _ = run_bench("ripple", "ripple.txt", ripple_record(drift=500.0))
+        self.assertEqual(status, 1)
+
+    def test_clock_inside_window_fails(self):
+        status, _ = run_bench("ripple", "ripple.txt", ripple_record(clock_start=19e-6))
+        self.assertEqual(status, 1)
 
     def test_falling_output_fails(self):
-        time = np.arange(0, 13e-6, 2e-9)
-        on = time >= 4e-6
-        vdet = 0.15 - np.where(on, 0.05, 0.0)
-        tone = np.where(on, 0.02 * np.sin(2 * math.pi * 1.2e6 * time), 0.0)
-        status, _ = run_bench("ripple", "ripple.txt", {"time": time, "v(vdet)": vdet, "tone": tone})
+        status, _ = run_bench("ripple", "ripple.txt", ripple_record(step=-0.05))
         self.assertEqual(status, 1)
 
 
@@ -269,48 +352,132 @@ class InverseI0(unittest.TestCase):
             measure.inverse_i0_minus_one(-0.1)
 
 
+class LeastStep(unittest.TestCase):
+    def record(self, values):
+        time = np.arange(0, 61e-6, 5e-9)
+        level = np.zeros(len(time))
+        vdet = np.full(len(time), 0.15)
+        for index, amplitude in enumerate(measure.SWEEP_STEPS_MV):
+            held = time >= 16e-6 + 5e-6 * index
+            level[held] = amplitude * 1e-3
+            vdet[held] = values[index]
+        g_ip = 0.4 + 2 * level * np.sin(2 * math.pi * 1.2e6 * time)
+        return {"time": time, "v(vdet)": vdet, "v(level)": level, "v(xdut.g_ip)": g_ip}
+
+    def test_least_step_in_both_orders(self):
+        small_first = [0.16, 0.161, 0.2, 0.25, 0.3, 0.36, 0.42, 0.5, 0.6]
+        small_last = [0.16, 0.2, 0.25, 0.3, 0.36, 0.42, 0.5, 0.6, 0.603]
+        for values, expected in ((small_first, 1.0), (small_last, 3.0)):
+            status, figures = run_bench("sweep", "sweep.txt", self.record(values))
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["least_step_mv"], expected, delta=1e-3)
+            self.assertAlmostEqual(figures["rise_mv"], 1e3 * (values[-1] - values[0]), delta=1e-3)
+
+
+def bias_record(taus, stop=12e-6, tail=0.0):
+    """Nodes that settle with the given time constants after enable at 0.55 us, with a share of slow tail."""
+    time = np.linspace(0, stop, int(stop / 2e-9) + 1)
+    since = np.maximum(time - 0.55e-6, 0)
+    columns = {"time": time, "v(en)": np.where(time >= 0.55e-6, 1.8, 0.0)}
+    for name, tau in taus.items():
+        columns[name] = 0.6 * (1 - (1 - tail) * np.exp(-since / tau) - tail * np.exp(-since / 5e-6))
+    return columns
+
+
 class Bias(unittest.TestCase):
-    def test_worst_in_both_orders(self):
-        time = np.linspace(0, 8e-6, 8001)
-        fast = 0.5 * (1 - np.exp(-np.maximum(time - 1e-6, 0) / 0.2e-6))
-        slow = 0.5 * (1 - np.exp(-np.maximum(time - 1e-6, 0) / 0.4e-6))
-        for traces in ({"fast": fast, "slow": slow}, {"slow": slow, "fast": fast}):
-            name, worst = measure.worst_settling(time, traces, 1e-6, 0.5e-6)
-            self.assertEqual(name, "slow")
-            self.assertAlmostEqual(worst / 0.4e-6, math.log(100), delta=0.02)
+    def test_slowest_in_both_orders(self):
+        for order in (["v(xdut.vgb)", "v(xdut.xload.rtop)"], ["v(xdut.xload.rtop)", "v(xdut.vgb)"]):
+            taus = dict(zip(order, (0.2e-6, 0.4e-6)))
+            status, figures = run_bench("bias", "bias.txt", bias_record(taus))
+            self.assertEqual(status, 0)
+            slow = order[1].removeprefix("v(xdut.").rstrip(")").replace(".", "_")
+            self.assertAlmostEqual(figures[f"{slow}_settle_us"], 0.4 * math.log(100), delta=0.01)
+            self.assertAlmostEqual(figures["settle_us"], 0.4 * math.log(100), delta=0.01)
+
+    def test_slow_tail_fails(self):
+        # a 2% tail with 5 us read over an 8 us record, as the first bench did
+        status, _ = run_bench("bias", "bias.txt", bias_record({"v(xdut.d_rep)": 0.2e-6}, stop=8e-6, tail=0.02))
+        self.assertEqual(status, 1)
+
+    def test_long_record_of_slow_tail(self):
+        status, figures = run_bench("bias", "bias.txt", bias_record({"v(xdut.d_rep)": 0.2e-6}, stop=60e-6, tail=0.02))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["settle_us"], 5 * math.log(2), delta=0.05)
+
+    def test_no_node_fails(self):
+        columns = bias_record({})
+        status, _ = run_bench("bias", "bias.txt", columns)
+        self.assertEqual(status, 1)
+
+    def test_no_enable_fails(self):
+        columns = bias_record({"v(xdut.vgb)": 0.2e-6})
+        del columns["v(en)"]
+        status, _ = run_bench("bias", "bias.txt", columns)
+        self.assertEqual(status, 1)
+
+
+def flag_record(level_mv, first_tau=1.2e-6, second_tau=0.6e-6, start_dbmv=14.0, stairs=4, search_drift=0.0,
+                quiet_busy=False):
+    """The flag bench's record around a two-pole detector whose flag level is level_mv."""
+    vdd = 1.8
+    time = np.arange(0, 37e-6 + stairs * 5e-6, 5e-9)
+    tone_start = 37e-6
+    index = np.floor(np.maximum(time - tone_start, 0) / 5e-6).clip(max=stairs - 1)
+    level = np.where(time >= tone_start, 1e-3 * 10 ** ((start_dbmv + 3 * index) / 20), 0.0)
+    tone = level * np.sin(2 * math.pi * 1.2e6 * (time - tone_start))
+
+    # detector: V_L (I0(G A / (2 n V_T)) - 1) through two poles, a small 4 x IF line on top
+    quiet_level, full_scale, gain_over_nvt = 0.15, 0.12, 4 / (2 * 0.034)
+    drive = quiet_level + full_scale * (np.i0(gain_over_nvt * level) - 1)
+    vdet = two_pole(time, drive, first_tau, second_tau) + 50e-6 * np.sin(2 * math.pi * 4.8e6 * time)
+    vdet = vdet + search_drift * np.clip((time - 10.5e-6) / 4e-6, 0, 1)
+    threshold = full_scale * (np.i0(gain_over_nvt * level_mv * 1e-3) - 1) + search_drift
+
+    # busy shows the decision of the previous clock edge
+    edges = np.arange(0, time[-1], measure.CLOCK_PERIOD)
+    decisions = np.interp(edges, time, vdet) - quiet_level > threshold
+    period = np.floor(time / measure.CLOCK_PERIOD).astype(int)
+    busy = np.where((period >= 1) & decisions[np.maximum(period - 1, 0)], vdd, 0.0)
+    busy[time < tone_start] = 0.0
+    if quiet_busy:
+        busy[(time > 20e-6) & (time < 20.5e-6)] = vdd
+    columns = {"time": time, "v(vdet)": vdet, "v(busy)": busy, "v(level)": level, "tone": tone,
+               "vtap": np.full(len(time), 0.149), "vstep": np.full(len(time), 1.875e-3)}
+    columns.update(code_columns(time, vdd))
+    return columns
 
 
 class Flag(unittest.TestCase):
-    def record(self, rise, early=False):
-        vdd = 1.8
-        time = np.arange(0, 43e-6, 5e-9)
-        level = np.where(time >= 17e-6, 5e-3 * 10 ** (0.5e6 * np.maximum(time - 17e-6, 0) / 20), 0.0)
-        tone = level * np.sin(2 * math.pi * 1.2e6 * (time - 17e-6))
-        busy = np.where(time >= rise, vdd, 0.0)
-        if early:
-            busy = np.where((time > 16e-6) & (time < 16.2e-6), vdd, busy)
-        columns = {"time": time, "v(vdet)": np.full(len(time), 0.15), "v(busy)": busy, "tone": tone}
-        for bit in range(5):
-            columns[f"v(code{bit})"] = np.full(len(time), vdd if (11 >> bit) & 1 else 0.0)
-        return columns
+    def test_known_level_read_back(self):
+        for level_mv, first_tau, second_tau in ((8.0, 1.2e-6, 0.6e-6), (8.0, 0.8e-6, 0.8e-6), (9.0, 1.5e-6, 0.7e-6),
+                                                (7.0, 1.0e-6, 0.5e-6)):
+            status, figures = run_bench("flag", "flag.txt", flag_record(level_mv, first_tau, second_tau))
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["level_dbmv"], 20 * math.log10(level_mv), delta=0.3)
+            self.assertEqual(figures["held_code"], 11)
+            self.assertEqual(figures["busy_quiet"], 0)
 
-    def test_level_at_rise(self):
-        status, figures = run_bench("flag", "flag.txt", self.record(rise=33e-6))
+    def test_quiet_drift_in_steps(self):
+        status, figures = run_bench("flag", "flag.txt", flag_record(8.0, search_drift=0.9e-3))
         self.assertEqual(status, 0)
-        expected = 20 * math.log10(5) + 0.5 * (33 - 17 - 0.5 / 1.2)
-        self.assertAlmostEqual(figures["level_dbmv"], expected, delta=0.05)
-        self.assertEqual(figures["held_code"], 11)
+        self.assertAlmostEqual(figures["search_drift_steps"], 0.9 / 1.875, delta=0.03)
+        self.assertLess(figures["quiet_drift_steps"], 0.05)
+
+    def test_level_below_first_stair_fails(self):
+        status, _ = run_bench("flag", "flag.txt", flag_record(4.0))
+        self.assertEqual(status, 1)
+
+    def test_level_above_last_stair_fails(self):
+        status, _ = run_bench("flag", "flag.txt", flag_record(20.0))
+        self.assertEqual(status, 1)
 
     def test_busy_before_tone_fails(self):
-        status, _ = run_bench("flag", "flag.txt", self.record(rise=33e-6, early=True))
+        status, figures = run_bench("flag", "flag.txt", flag_record(8.0, quiet_busy=True))
         self.assertEqual(status, 1)
+        self.assertEqual(figures["busy_quiet"], 1)
 
-    def test_no_rise_fails(self):
-        status, _ = run_bench("flag", "flag.txt", self.record(rise=60e-6))
-        self.assertEqual(status, 1)
-
-    def test_rise_at_ramp_start_fails(self):
-        status, _ = run_bench("flag", "flag.txt", self.record(rise=17.5e-6))
+    def test_unsettled_stairs_fail(self):
+        status, _ = run_bench("flag", "flag.txt", flag_record(8.0, first_tau=4e-6, second_tau=2e-6))
         self.assertEqual(status, 1)
 
 
