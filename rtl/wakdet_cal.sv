@@ -17,8 +17,10 @@ module wakdet_cal (
     localparam int PRECHARGE_END = 18;
     localparam int SAR_START     = 100;
     localparam int BIT_CYCLES    = 8;
+    localparam int VOTE_FIRST    = 3;
     localparam int SAR_END       = SAR_START + 5 * BIT_CYCLES;
     localparam int GUARD_END     = SAR_END + 1 + 10;
+    localparam int RELEASE_COUNT = 16;
 
     typedef enum logic [2:0] {PRECHARGE, WAIT, SAR, HOLD, GUARD, RUN} phase_t;
 
@@ -28,10 +30,15 @@ module wakdet_cal (
     logic [7:0] cycle;
     logic [2:0] bit_cycle;
     logic [2:0] bit_index;
+    logic [2:0] votes;
     logic [4:0] found;
     logic [4:0] trial;
     logic [4:0] held;
+    logic [4:0] held_next;
+    logic [4:0] lowered;
     logic       cmp_fall;
+    logic       tripped;
+    logic [3:0] quiet_count;
     logic       cmp_busy;
 
     // synchronise enable; low resets at once
@@ -47,7 +54,36 @@ module wakdet_cal (
         else          cmp_fall <= cmp;
     end
 
+    // hysteresis: a trip lowers the DAC at once, 16 quiet decisions raise it
+    // The falling-edge sample moves the DAC half a period before the next
+    // evaluation, so the lowered threshold holds the very next decision.
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            tripped     <= 1'b0;
+            quiet_count <= '0;
+        end else if (phase != RUN) begin
+            tripped     <= 1'b0;
+            quiet_count <= '0;
+        end else if (cmp) begin
+            tripped     <= 1'b1;
+            quiet_count <= '0;
+        end else if (tripped) begin
+            if (quiet_count == RELEASE_COUNT - 1) begin
+                tripped     <= 1'b0;
+                quiet_count <= '0;
+            end else begin
+                quiet_count <= quiet_count + 4'd1;
+            end
+        end
+    end
+
     assign trial = found | (5'd1 << bit_index);
+
+    // margin added, saturating at 31
+    assign held_next = ({1'b0, found} + {3'b000, margin} > 6'd31) ? 5'd31 : found + {2'b00, margin};
+
+    // lowered threshold, never below k0 + 1
+    assign lowered = ({1'b0, held} >= {1'b0, found} + 6'd2) ? held - 5'd1 : held;
 
     // sequence
     always_ff @(posedge clk or negedge reset_n) begin
@@ -56,47 +92,63 @@ module wakdet_cal (
             cycle     <= '0;
             bit_cycle <= '0;
             bit_index <= 3'd4;
+            votes     <= '0;
             found     <= '0;
             held      <= '0;
             cmp_busy  <= 1'b0;
         end else begin
             if (phase != RUN) cycle <= cycle + 8'd1;
-            cmp_busy <= cmp_fall;
+            cmp_busy <= tripped;
 
             case (phase)
                 PRECHARGE: if (cycle == PRECHARGE_END - 1) phase <= WAIT;
                 WAIT:      if (cycle == SAR_START - 1) phase <= SAR;
 
-                // keep a bit when the code below it still trips
+                // keep a bit when most settled decisions of the code below it trip
                 SAR: begin
                     bit_cycle <= bit_cycle + 3'd1;
+                    if (bit_cycle >= VOTE_FIRST && cmp_fall) votes <= votes + 3'd1;
                     if (bit_cycle == BIT_CYCLES - 1) begin
-                        if (cmp_fall) found <= trial;
+                        if (votes + {2'b00, cmp_fall} >= 3'd3) found <= trial;
+                        votes <= '0;
                         if (bit_index == 3'd0) phase <= HOLD;
                         else bit_index <= bit_index - 3'd1;
                     end
                 end
 
-                // add the margin, saturating at 31
                 HOLD: begin
-                    held  <= ({1'b0, found} + {3'b000, margin} > 6'd31)
-                             ? 5'd31 : found + {2'b00, margin};
+                    held  <= held_next;
                     phase <= GUARD;
                 end
 
                 GUARD:   if (cycle == GUARD_END - 1) phase <= RUN;
-                default: ;
+                RUN:     ;
+
+                // restart from an encoding outside the sequence
+                default: begin
+                    phase     <= PRECHARGE;
+                    cycle     <= '0;
+                    bit_cycle <= '0;
+                    bit_index <= 3'd4;
+                    votes     <= '0;
+                    found     <= '0;
+                end
             endcase
         end
     end
 
     // outputs
     always_comb begin
-        short_inputs  = (phase == PRECHARGE) || (phase == WAIT) || (phase == SAR);
-        precharge = (phase == PRECHARGE);
-        dac       = (phase == SAR) ? trial - 5'd1 : held;
-        code      = dac;
-        busy      = (phase == RUN) && cmp_busy;
+        short_inputs = (phase == PRECHARGE) || (phase == WAIT) || (phase == SAR);
+        precharge    = (phase == PRECHARGE);
+        case (phase)
+            SAR:     dac = trial - 5'd1;
+            HOLD:    dac = held_next;
+            RUN:     dac = tripped ? lowered : held;
+            default: dac = held;
+        endcase
+        code = (phase == RUN) ? held : dac;
+        busy = (phase == RUN) && cmp_busy;
     end
 
 endmodule
