@@ -4,6 +4,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 passed=0
 failed=0
+SIGNOFF_TIMEOUT=${SIGNOFF_TIMEOUT:-5400}
 start=$(date +%s)
 
 # record one result
@@ -39,9 +40,16 @@ fi
 # sign-off of every configuration
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml|signoff/scratch_*) continue ;; esac
-  echo "check: signoff run $config"
-  signoff run "$config" 2>&1 | tee "build/$(basename "$config" .toml).signoff.log"
-  verdict=$(tail -n 1 "build/$(basename "$config" .toml).signoff.log")
+  # a run past the time-out is a failure, not a verdict
+  log="build/$(basename "$config" .toml).signoff.log"
+  echo "check: signoff run $config (time-out ${SIGNOFF_TIMEOUT} s)"
+  timeout "$SIGNOFF_TIMEOUT" signoff run "$config" 2>&1 | tee "$log"
+  status=${PIPESTATUS[0]}
+  verdict=$(tail -n 1 "$log")
+  if [ "$status" -eq 124 ]; then
+    count 1 "signoff $config (timed out after ${SIGNOFF_TIMEOUT} s)"
+    continue
+  fi
   case "$verdict" in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) count 0 "signoff $config ($verdict)" ;;
     *) count 1 "signoff $config ($verdict)" ;;
@@ -50,8 +58,12 @@ done
 
 # open items
 echo "check: signoff/pending"
-if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no pending list)"; fi
+if [ ! -f signoff/pending ]; then
+  failed=$((failed + 1)); echo "check: no pending list"
+fi
+cat signoff/pending 2>/dev/null
+pending=$(cat signoff/pending 2>/dev/null | grep -c .)
 
 echo "check: wall time $(( $(date +%s) - start )) s on $(nproc) cores"
-echo "$passed passed, $failed failed"
+echo "$passed passed, $failed failed, $pending pending"
 [ "$failed" -eq 0 ]
