@@ -84,6 +84,52 @@ Comparator kickback
    both +4.7 and -4.7 mV. A dummy PMOS on each input, with source and drain on
    the inverted clock, removes channel charge as the input device gains it.
 
+Measurements
+------------
+
+The entries below are failures of the benches' own measurements. Each was
+mended before the circuit that it judges, and the figures quoted are from the
+first-cut schematic in ``signoff sim`` runs of the named bench and corner.
+
+Final values read before the record had settled
+   The bias, channel and ripple measurements took each final value as the
+   mean of the last stretch of a record, so a slow tail hid inside it: a 2%
+   tail with a 5 us time constant read 1.65 us of settling instead of 3.47 us.
+   Every final value now comes from three windows at the end of the record,
+   and the measurement fails when the tail that their steps imply is more
+   than a tenth of the band. The bias bench at ss_cold then fails, because the
+   rectifier gate g_ip is still moving at the end of its 8 us record, where
+   the old measurement read 2.57 us.
+
+Ripple taken with the comparator in reset and a line removed
+   The ripple bench held the comparator in reset and removed a fitted line,
+   so neither the kickback nor residual settling was counted. The comparator
+   now runs for the last 3.5 us of the record, at code 8 through the real
+   DAC, and the peak-to-peak is taken over the last three IF periods with
+   nothing removed, after vdet has been shown settled. At ff_hot, 20 mV,
+   nominal, the ripple reads 1.74% of the step, of which about 0.53 mV is the
+   10 MHz kick. It read 0.19% to 0.45% before.
+
+Detection read from the first edge of busy
+   busy chattered near the threshold, so its first rising edge came 0.2 to
+   0.4 us early. Detection is now the time after which busy stays high to the
+   end of the record, and a record that ends with busy low fails. The logic
+   now also gives busy hysteresis, so each whole-channel run at tt, ss_cold
+   and ff_hot (and ff at 1.62 V) shows one rising edge.
+
+Flag level read on a moving ramp
+   The flag bench raised the tone by 0.5 dB/us from 5 mV and took the level
+   where busy rose, with a guessed 0.9 dB of detector lag. The level read
+   14.8 dBmV at ss_cold, 0.9 dB above the ramp's own floor. The bench now
+   holds the channel quiet for 20 us after calibration and then steps the tone
+   up in 3 dB stairs of 5 us, from a start a few dB under the lowest level
+   expected at the run's temperature. The threshold is read from vdet at the
+   decision that raised busy, and the level is where the static curve through
+   the settled stairs, interpolated in log-log, meets it. The lag never
+   enters. A two-pole detector of known level in a synthetic record reads
+   back within 0.05 dB with poles of 0.5 to 1.5 us. At tt, nominal, the first
+   cut reads 20.77 dBmV at held code 11.
+
 Whole channel
 -------------
 
