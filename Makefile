@@ -6,9 +6,9 @@ CELLS := wakdet_gain wakdet_cmbias wakdet_short wakdet_rect_core wakdet_rect_in 
          wakdet_det_load wakdet_ptat wakdet_dac5 wakdet_comp
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl clean setup channel test
+.PHONY: all netlist rtl layout layout-plot clean setup channel test
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -25,6 +25,21 @@ rtl: build/rtl/wakdet_cal_cosim.vvp
 build/rtl/wakdet_cal_cosim.vvp: rtl/wakdet_cal.sv benches/wakdet_cal_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s wakdet_cal_cosim -o $@ $^
+
+layout: build/gds/wakdet_rect_core.gds
+
+# the drawn rectifier core; Magic prints its own DRC count as it writes
+build/gds/wakdet_rect_core.gds: layout/wakdet_rect_core.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null \
+	  | grep '^wakdet_rect_core:'
+	@test -s $@
+
+# a picture of the drawn core for the design notes
+PYTHON_EXE ?= python3
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/wakdet_rect_core.gds doc/rect_core_layout.png
 
 clean:
 	rm -rf build

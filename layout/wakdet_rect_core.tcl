@@ -1,0 +1,256 @@
+# wakdet rectifier core layout
+
+set out_dir build/gds
+set top wakdet_rect_core
+
+# grid, in um
+set pitch_x 2.6
+set pitch_y 19.2
+set columns 10
+set rows 6
+
+# finger outline of the kit's nfet_01v8 at w 15, l 1.2, gate contact on top
+set half_width 0.89
+set half_height 7.785
+set strip_left -0.745
+set strip_right 0.745
+set gate_pad_bottom 7.505
+set gate_pad_top 7.735
+
+# tracks, as offsets from a finger's centre
+array set row_track {vss -5.5 d_sig -2.0 d_rep 1.5 vgb 5.0}
+set gate_track_base 8.35
+set channel_tap 10.6
+set gate_track_step 1.0
+set track_width 0.44
+
+# trunks beside the array
+set gate_trunks {g_ip g_qp vgb g_in g_qn}
+set drain_trunks {d_sig d_rep vss}
+set trunk_width 0.6
+set trunk_step 2.0
+set trunk_gap 2.0
+
+# Every unit is two fingers at (row, column) and its mirror (3 - row, 7 - column),
+# so the upper two rows are the lower two reversed. A finger is unit:gate:drain.
+set placement {
+    {b0:vgb:vgb   s_ip:g_ip:d_sig r0:vgb:d_rep  b1:vgb:vgb   b2:vgb:vgb   r1:vgb:d_rep  s_qp:g_qp:d_sig b3:vgb:vgb}
+    {b4:vgb:vgb   r2:vgb:d_rep  s_in:g_in:d_sig b5:vgb:vgb   b6:vgb:vgb   s_qn:g_qn:d_sig r3:vgb:d_rep  b7:vgb:vgb}
+}
+lappend placement [lreverse [lindex $placement 1]] [lreverse [lindex $placement 0]]
+
+# gate tracks of each array row, vgb between the two signal gates as a shield
+set gate_order {}
+foreach array_row $placement {
+    set nets {}
+    foreach finger $array_row {
+        set gate [lindex [split $finger :] 1]
+        if {$gate ne "vgb" && [lsearch $nets $gate] < 0} {lappend nets $gate}
+    }
+    lappend gate_order [linsert $nets 1 vgb]
+}
+
+proc um {value} {return [format %.3fum $value]}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1_at {x y} {
+    paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2_at {x y} {
+    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Start the top cell
+units internal
+snap internal
+load $top -silent
+box 0 0 0 0
+puts "wakdet_rect_core: placing [expr {$rows * $columns}] fingers"
+
+# Place the fingers
+set count 0
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $pitch_x}]
+        set y [expr {$row * $pitch_y}]
+        box [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]] \
+            [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]]
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 finger_${row}_${column} \
+            w 15 l 1.2 nf 1 m 1 guard 0 topc 1 botc 0
+        incr count
+    }
+}
+puts "wakdet_rect_core: $count fingers placed"
+
+# Extent of the tracks and trunks
+set array_left [expr {-$half_width}]
+set array_right [expr {($columns - 1) * $pitch_x + $half_width}]
+set first_gate_trunk [expr {$array_left - $trunk_gap}]
+set first_drain_trunk [expr {$array_right + $trunk_gap}]
+set track_left [expr {$first_gate_trunk - ([llength $gate_trunks] - 1) * $trunk_step - 0.5}]
+set track_right [expr {$first_drain_trunk + ([llength $drain_trunks] - 1) * $trunk_step + 0.5}]
+set index 0
+foreach net $gate_trunks {
+    set trunk_x($net) [expr {$first_gate_trunk - $index * $trunk_step}]
+    incr index
+}
+set index 0
+foreach net $drain_trunks {
+    set trunk_x($net) [expr {$first_drain_trunk + $index * $trunk_step}]
+    incr index
+}
+
+# A track runs from its trunk across the fingers and no further.
+proc track {net y} {
+    global track_left track_right track_width trunk_x array_left array_right track_y
+    lappend track_y($net) $y
+    set half [expr {$track_width / 2.0}]
+    if {$trunk_x($net) < $array_left} {
+        set x1 $track_left
+        set x2 [expr {$array_right + 0.3}]
+    } else {
+        set x1 [expr {$array_left - 0.3}]
+        set x2 $track_right
+    }
+    paint_box metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    via2_at $trunk_x($net) $y
+}
+
+# Wire each finger: sources, drains and gates to their tracks
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$row * $pitch_y}]
+    set array_row [expr {$row - 1}]
+    set active [expr {$array_row >= 0 && $array_row < 4}]
+
+    if {$active} {
+        foreach net {vss d_sig d_rep vgb} {track $net [expr {$y + $row_track($net)}]}
+        set nets [lindex $gate_order $array_row]
+        for {set k 0} {$k < [llength $nets]} {incr k} {
+            set gate_y($k) [expr {$y + $gate_track_base + $k * $gate_track_step}]
+            track [lindex $nets $k] $gate_y($k)
+        }
+    } else {
+        track vss [expr {$y + $row_track(vss)}]
+    }
+
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $pitch_x}]
+        set array_column [expr {$column - 1}]
+        via1_at [expr {$x + $strip_left}] [expr {$y + $row_track(vss)}]
+
+        if {$active && $array_column >= 0 && $array_column < 8} {
+            lassign [split [lindex $placement $array_row $array_column] :] unit gate drain
+            via1_at [expr {$x + $strip_right}] [expr {$y + $row_track($drain)}]
+            set k [lsearch [lindex $gate_order $array_row] $gate]
+            paint_box metal1 [expr {$x - 0.2}] [expr {$y + $gate_pad_bottom}] \
+                [expr {$x + 0.2}] [expr {$gate_y($k) + 0.2}]
+            via1_at $x $gate_y($k)
+        } else {
+            # dummy: drain to vss, gate pad strapped to the source strip
+            via1_at [expr {$x + $strip_right}] [expr {$y + $row_track(vss)}]
+            paint_box metal1 [expr {$x + $strip_left - 0.115}] [expr {$y + 7.3}] \
+                [expr {$x - 0.5}] [expr {$y + $gate_pad_top}]
+        }
+    }
+}
+
+# Draw each trunk over the span of its tracks
+foreach net [concat $gate_trunks $drain_trunks] {
+    set x $trunk_x($net)
+    set ys [lsort -real $track_y($net)]
+    set trunk_bottom($net) [expr {[lindex $ys 0] - 0.5}]
+    set trunk_top($net) [expr {[lindex $ys end] + 1.0}]
+    paint_box metal3 [expr {$x - $trunk_width / 2.0}] $trunk_bottom($net) \
+        [expr {$x + $trunk_width / 2.0}] $trunk_top($net)
+}
+
+# Draw the substrate ring, with a tap strip across each channel
+set ring_width 0.8
+set strip_width 0.5
+set ring_left [expr {$track_left - 1.5}]
+set ring_right [expr {$track_right + 1.5}]
+set ring_bottom [expr {-$half_height - 2.5}]
+set ring_top [expr {($rows - 1) * $pitch_y + $half_height + 2.5}]
+set taps [list \
+    [list $ring_left $ring_bottom $ring_right [expr {$ring_bottom + $ring_width}] h] \
+    [list $ring_left [expr {$ring_top - $ring_width}] $ring_right $ring_top h] \
+    [list $ring_left $ring_bottom [expr {$ring_left + $ring_width}] $ring_top v] \
+    [list [expr {$ring_right - $ring_width}] $ring_bottom $ring_right $ring_top v]]
+for {set row 0} {$row < $rows - 1} {incr row} {
+    set y [expr {$row * $pitch_y + $channel_tap}]
+    lappend taps [list $ring_left $y $ring_right [expr {$y + $strip_width}] h]
+}
+foreach tap $taps {
+    lassign $tap x1 y1 x2 y2 direction
+    paint_box psubdiff $x1 $y1 $x2 $y2
+    paint_box locali $x1 $y1 $x2 $y2
+    if {$direction eq "h"} {
+        set inset [expr {($y2 - $y1 - 0.17) / 2.0}]
+        paint_box psubdiffcont [expr {$ring_left + $ring_width}] [expr {$y1 + $inset}] \
+            [expr {$ring_right - $ring_width}] [expr {$y2 - $inset}]
+    } else {
+        set inset [expr {($x2 - $x1 - 0.17) / 2.0}]
+        paint_box psubdiffcont [expr {$x1 + $inset}] [expr {$ring_bottom + $ring_width}] \
+            [expr {$x2 - $inset}] [expr {$ring_top - $ring_width}]
+    }
+}
+
+# Cover the ring, not the strips, with metal1
+foreach tap [lrange $taps 0 3] {
+    lassign $tap x1 y1 x2 y2 direction
+    paint_box metal1 $x1 $y1 $x2 $y2
+    if {$direction eq "h"} {
+        set inset [expr {($y2 - $y1 - 0.17) / 2.0}]
+        paint_box viali [expr {$x1 + $ring_width}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $ring_width}] [expr {$y2 - $inset}]
+    } else {
+        set inset [expr {($x2 - $x1 - 0.17) / 2.0}]
+        paint_box viali [expr {$x1 + $inset}] [expr {$y1 + $ring_width}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $ring_width}]
+    }
+}
+
+# Tie the vss trunk to the ring at both ends
+set x $trunk_x(vss)
+foreach y [list [expr {$ring_bottom + $ring_width / 2.0}] [expr {$ring_top - $ring_width / 2.0}]] {
+    paint_box metal3 [expr {$x - $trunk_width / 2.0}] [expr {min($y - 0.3, $trunk_bottom(vss))}] \
+        [expr {$x + $trunk_width / 2.0}] [expr {max($y + 0.3, $trunk_top(vss))}]
+    paint_box metal2 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    via1_at $x $y
+    via2_at $x $y
+}
+
+# Label the ports on the trunks, in the schematic's order
+set index 1
+foreach net {g_ip g_in g_qp g_qn vgb d_sig d_rep vss} {
+    set x $trunk_x($net)
+    set top_end $trunk_top($net)
+    box [um [expr {$x - 0.3}]] [um [expr {$top_end - 0.6}]] [um [expr {$x + 0.3}]] [um $top_end]
+    label $net FreeSans 0.4um 0 0 0 c metal3
+    port make $index
+    incr index
+}
+
+# Check the drawing with Magic's full rules
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] {
+    puts "wakdet_rect_core: $why ([llength $boxes])"
+    incr errors [llength $boxes]
+}
+puts "wakdet_rect_core: Magic DRC errors $errors"
+
+# Write the GDS
+file mkdir $out_dir
+gds write $out_dir/$top.gds
+puts "wakdet_rect_core: wrote $out_dir/$top.gds"
+quit -noprompt
