@@ -28,12 +28,13 @@ build/rtl/wakdet_cal_cosim.vvp: rtl/wakdet_cal.sv benches/wakdet_cal_cosim.sv
 
 layout: build/gds/wakdet_rect_core.gds
 
-# the drawn rectifier core; Magic prints its own DRC count as it writes
+# the drawn rectifier core; Magic's whole output goes to the log beside the GDS
 build/gds/wakdet_rect_core.gds: layout/wakdet_rect_core.tcl
 	@mkdir -p build/gds
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null \
-	  | grep '^wakdet_rect_core:'
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+	  </dev/null >build/gds/wakdet_rect_core.log 2>&1
+	@grep '^wakdet_rect_core:' build/gds/wakdet_rect_core.log
 	@test -s $@
 
 # a picture of the drawn core for the design notes

@@ -154,3 +154,89 @@ vdet drifts after enable in mismatch samples
    of peak-to-peak ripple. The ripple measurement now removes a fitted line and
    prints the slope as drift_mv_per_us. The drift itself is not fixed in the
    first cut.
+
+Rectifier core layout
+---------------------
+
+wakdet_rect_core is drawn by a Magic Tcl script that places the kit's own
+nfet_01v8 cells and wires them. ``make layout`` writes
+build/gds/wakdet_rect_core.gds and ``make layout-plot`` redraws the picture
+below. Each of the sixteen units is two fingers of W 15 um and L 1.2 um. The
+fingers form a 4 x 8 array inside a ring of dummies, on a 2.6 um column pitch
+and a 19.2 um row pitch, with every gate vertical and every finger in the same
+orientation (source on the left). The table shows the array as it is drawn,
+top row first. D is a dummy, whose gate, source and drain are at vss.
+
+===  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+Row  0     1     2     3     4     5     6     7     8     9
+===  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+5    D     D     D     D     D     D     D     D     D     D
+4    D     B3    Q+    R1    B2    B1    R0    I+    B0    D
+3    D     B7    R3    Q-    B6    B5    I-    R2    B4    D
+2    D     B4    R2    I-    B5    B6    Q-    R3    B7    D
+1    D     B0    I+    R0    B1    B2    R1    Q+    B3    D
+0    D     D     D     D     D     D     D     D     D     D
+===  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+
+I+, I-, Q+ and Q- are the signal units on g_ip, g_in, g_qp and g_qn, R0 to R3
+the replica units on d_rep, and B0 to B7 the diode-connected bias units on
+vgb. The two fingers of a unit sit at array positions (r, c) and
+(3 - r, 7 - c), mirrored through the array centre, so every unit has its
+centroid at the centre. A pair or a group is made of whole units, so its
+centroid is there too, and a linear gradient across the array moves the
+signal, replica and bias currents alike.
+
+Each row of fingers has four metal2 tracks over its diffusion (vss, d_sig,
+d_rep and vgb), and the channel above it carries the row's gate tracks, vgb
+between the two signal gates. The tracks end at metal3 trunks beside the
+array: g_ip, g_qp, vgb, g_in and g_qn on the left, d_sig, d_rep and vss on the
+right. Every port is labelled on its trunk. A p-tap ring surrounds the cell,
+and a p-tap strip crosses each channel between rows.
+
+.. figure:: rect_core_layout.png
+
+   wakdet_rect_core as drawn, from ``make layout-plot``.
+
+The core's configuration holds one row on the extracted core: the signal
+drain current over the replica drain current, with every gate at vgb, both
+drains at 0.5 V and the bias units at 2.4 uA (scaled with absolute
+temperature). The limit of 0.95 to 1.05 keeps the held code between about
+9 and 19, because an error delta moves the no-signal level by delta*V_L, 3.2
+steps of V_L/64 at 5%. ``signoff run`` on that configuration gave these
+figures over 8 mismatch samples at each corner.
+
+=========  =================  ====================
+Corner     Least ratio        Greatest ratio
+=========  =================  ====================
+tt         0.9790             1.0211
+ss_cold    0.9735             1.0267
+ff_hot     0.9832             1.0169
+=========  =================  ====================
+
+Interior fingers too far from a tap
+   Magic's full rules found 48 errors of LU.2 (n-diffusion within 15 um of a
+   p-tap) with the ring alone, because the middle of the array was about
+   20 um from it. A p-tap strip now crosses every channel between rows and
+   joins the ring, so no finger is more than about 8 um from a tap.
+
+Gate wiring lowered the gate swing
+   The first drawing gave g_ip 34 fF of wiring, 7.4 fF of it to g_in, because
+   every track ran the full width of the cell, every trunk ran its full
+   height, and opposite phases had neighbouring trunks and channel tracks.
+   The gate swing is set by this load against the 1 pF coupling capacitor, so
+   ``signoff sim signoff/wakdet.toml sweep --corner tt`` gave a rise of
+   289.5 mV with the core extracted against 316.8 mV on the schematic. Tracks
+   now stop at the last finger, trunks span only their own tracks on a 2 um
+   pitch, no trunk neighbours its opposite phase, and vgb separates the
+   signal tracks in each channel. g_ip has 23 fF, 0.2 fF of it to g_in, and
+   the same run gives 303.4 mV (gate swing 39.2 mV at 20 mV against 40.0 mV
+   on the schematic).
+
+Ratio row refused for its supply
+   signoff refused the row because the bench never uses vdd. The core has no
+   supply pin, so the row's reason says that its corners act through process
+   and temperature alone.
+
+Mismatch samples at typical only
+   With samples and no corners named, the row ran its samples at tt alone.
+   The row now names all three corners.

@@ -14,6 +14,8 @@ set half_width 0.89
 set half_height 7.785
 set strip_left -0.745
 set strip_right 0.745
+set strip_half 0.115
+set strip_top 7.345
 set gate_pad_bottom 7.505
 set gate_pad_top 7.735
 
@@ -154,7 +156,7 @@ for {set row 0} {$row < $rows} {incr row} {
         } else {
             # dummy: drain to vss, gate pad strapped to the source strip
             via1_at [expr {$x + $strip_right}] [expr {$y + $row_track(vss)}]
-            paint_box metal1 [expr {$x + $strip_left - 0.115}] [expr {$y + 7.3}] \
+            paint_box metal1 [expr {$x + $strip_left - $strip_half}] [expr {$y + $strip_top - 0.05}] \
                 [expr {$x - 0.5}] [expr {$y + $gate_pad_top}]
         }
     }
