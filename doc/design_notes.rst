@@ -200,9 +200,10 @@ and a p-tap strip crosses each channel between rows.
 The core's configuration holds one row on the extracted core: the signal
 drain current over the replica drain current, with every gate at vgb, both
 drains at 0.5 V and the bias units at 2.4 uA (scaled with absolute
-temperature). The limit of 0.95 to 1.05 keeps the held code between about
-9 and 19, because an error delta moves the no-signal level by delta*V_L, 3.2
-steps of V_L/64 at 5%. ``signoff run`` on that configuration gave these
+temperature). An error delta moves the no-signal level by delta*V_L, which
+is 3.2 steps of V_L/64 at 5%. The limit of 0.95 to 1.05 therefore keeps that
+level between about codes 9 and 15, and the held code at most about 19 with a
+margin of 4. ``signoff run`` on that configuration gave these
 figures over 8 mismatch samples at each corner.
 
 =========  =================  ====================
@@ -217,7 +218,7 @@ Interior fingers too far from a tap
    Magic's full rules found 48 errors of LU.2 (n-diffusion within 15 um of a
    p-tap) with the ring alone, because the middle of the array was about
    20 um from it. A p-tap strip now crosses every channel between rows and
-   joins the ring, so no finger is more than about 8 um from a tap.
+   joins the ring, so no diffusion is more than about 9.5 um from a tap.
 
 Gate wiring lowered the gate swing
    The first drawing gave g_ip 34 fF of wiring, 7.4 fF of it to g_in, because
