@@ -203,8 +203,8 @@ drains at 0.5 V and the bias units at 2.4 uA (scaled with absolute
 temperature). An error delta moves the no-signal level by delta*V_L, which
 is 3.2 steps of V_L/64 at 5%. The limit of 0.95 to 1.05 therefore keeps that
 level between about codes 9 and 15, and the held code at most about 19 with a
-margin of 4. ``signoff run`` on that configuration gave these
-figures over 8 mismatch samples at each corner.
+margin of 4. ``signoff run signoff/wakdet_rect_core.toml`` gave these
+figures on the extracted layout, over 8 mismatch samples at each corner.
 
 =========  =================  ====================
 Corner     Least ratio        Greatest ratio
@@ -226,7 +226,7 @@ Gate wiring lowered the gate swing
    height, and opposite phases had neighbouring trunks and channel tracks.
    The gate swing is set by this load against the 1 pF coupling capacitor, so
    ``signoff sim signoff/wakdet.toml sweep --corner tt`` gave a rise of
-   289.5 mV with the core extracted against 316.8 mV on the schematic. Tracks
+   289.5 mV with the core extracted against 316.8 mV with ``--schematic``. Tracks
    now stop at the last finger, trunks span only their own tracks on a 2 um
    pitch, no trunk neighbours its opposite phase, and vgb separates the
    signal tracks in each channel. g_ip has 23 fF, 0.2 fF of it to g_in, and
