@@ -163,7 +163,7 @@ nfet_01v8 cells and wires them. ``make layout`` writes
 build/gds/wakdet_rect_core.gds and ``make layout-plot`` redraws the picture
 below. Each of the sixteen units is two fingers of W 15 um and L 1.2 um. The
 fingers form a 4 x 8 array inside a ring of dummies, on a 2.6 um column pitch
-and a 19.2 um row pitch, with every gate vertical and every finger in the same
+and a 21.6 um row pitch, with every gate vertical and every finger in the same
 orientation (source on the left). The table shows the array as it is drawn,
 top row first. D is a dummy, whose gate, source and drain are at vss.
 
@@ -171,10 +171,10 @@ top row first. D is a dummy, whose gate, source and drain are at vss.
 Row  0     1     2     3     4     5     6     7     8     9
 ===  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
 5    D     D     D     D     D     D     D     D     D     D
-4    D     B3    Q+    R1    B2    B1    R0    I+    B0    D
-3    D     B7    R3    Q-    B6    B5    I-    R2    B4    D
-2    D     B4    R2    I-    B5    B6    Q-    R3    B7    D
-1    D     B0    I+    R0    B1    B2    R1    Q+    B3    D
+4    D     B7    B6    B5    B4    B3    B2    B1    B0    D
+3    D     Q-    R3    I-    R2    Q+    R1    I+    R0    D
+2    D     R0    I+    R1    Q+    R2    I-    R3    Q-    D
+1    D     B0    B1    B2    B3    B4    B5    B6    B7    D
 0    D     D     D     D     D     D     D     D     D     D
 ===  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
@@ -184,14 +184,18 @@ vgb. The two fingers of a unit sit at array positions (r, c) and
 (3 - r, 7 - c), mirrored through the array centre, so every unit has its
 centroid at the centre. A pair or a group is made of whole units, so its
 centroid is there too, and a linear gradient across the array moves the
-signal, replica and bias currents alike.
+signal, replica and bias currents alike. Signal and replica fingers alternate
+in the two inner rows, and the bias units fill the outer rows.
 
-Each row of fingers has four metal2 tracks over its diffusion (vss, d_sig,
-d_rep and vgb), and the channel above it carries the row's gate tracks, vgb
-between the two signal gates. The tracks end at metal3 trunks beside the
-array: g_ip, g_qp, vgb, g_in and g_qn on the left, d_sig, d_rep and vss on the
-right. Every port is labelled on its trunk. A p-tap ring surrounds the cell,
-and a p-tap strip crosses each channel between rows.
+Each row of fingers has its metal2 tracks over its diffusion (vss and vgb, and
+d_sig and d_rep in the inner rows), and each track covers the whole row. The
+channel above a row carries its gate tracks. In the inner rows these are
+g_ip, g_qp, vgb, g_in and g_qn from the fingers up, with the phases swapped in
+the upper row, so that each gate and its opposite have the same neighbours.
+The tracks end at metal3 trunks beside the array: g_ip, g_qp, vgb, g_in and
+g_qn on the left, d_sig, d_rep and vss on the right. Every port is labelled
+on its trunk. A p-tap ring surrounds the cell, and a p-tap strip crosses each
+channel between rows.
 
 .. figure:: rect_core_layout.png
 
@@ -209,29 +213,30 @@ figures on the extracted layout, over 8 mismatch samples at each corner.
 =========  =================  ====================
 Corner     Least ratio        Greatest ratio
 =========  =================  ====================
-tt         0.9790             1.0211
-ss_cold    0.9735             1.0267
-ff_hot     0.9832             1.0169
+tt         0.9900             1.0175
+ss_cold    0.9874             1.0222
+ff_hot     0.9920             1.0140
 =========  =================  ====================
 
 Interior fingers too far from a tap
    Magic's full rules found 48 errors of LU.2 (n-diffusion within 15 um of a
    p-tap) with the ring alone, because the middle of the array was about
    20 um from it. A p-tap strip now crosses every channel between rows and
-   joins the ring, so no diffusion is more than about 9.5 um from a tap.
+   joins the ring, so no diffusion is more than about 11 um from a tap.
 
 Gate wiring lowered the gate swing
-   The first drawing gave g_ip 34 fF of wiring, 7.4 fF of it to g_in, because
-   every track ran the full width of the cell, every trunk ran its full
-   height, and opposite phases had neighbouring trunks and channel tracks.
-   The gate swing is set by this load against the 1 pF coupling capacitor, so
+   The first drawing gave g_ip 34 fF of wiring, 7.4 fF of it to g_in. Every
+   track ran the full width of the cell, every trunk its full height, opposite
+   phases had neighbouring trunks and channel tracks, and the I+ and Q+ units
+   sat in the outer rows, three row pitches apart. The gate swing is set by
+   this load against the 1 pF coupling capacitor, so
    ``signoff sim signoff/wakdet.toml sweep --corner tt`` gave a rise of
-   289.5 mV with the core extracted against 316.8 mV with ``--schematic``. Tracks
-   now stop at the last finger, trunks span only their own tracks on a 2 um
-   pitch, no trunk neighbours its opposite phase, and vgb separates the
-   signal tracks in each channel. g_ip has 23 fF, 0.2 fF of it to g_in, and
-   the same run gives 303.4 mV (gate swing 39.2 mV at 20 mV against 40.0 mV
-   on the schematic).
+   289.5 mV with the core extracted against 316.8 mV with ``--schematic``.
+   Gate tracks now run from their trunk to their farthest finger, trunks span
+   only their own tracks on a 2 um pitch, no trunk neighbours its opposite
+   phase, and every signal unit sits in the inner rows. Each gate has 12.6 to
+   13.9 fF, at most 0.3 fF of it to its opposite phase, and the same run gives
+   307.9 mV (gate swing 39.5 mV at 20 mV, against 40.0 mV on the schematic).
 
 Ratio row refused for its supply
    signoff refused the row because the bench never uses vdd. The core has no

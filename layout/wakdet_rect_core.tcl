@@ -5,7 +5,7 @@ set top wakdet_rect_core
 
 # grid, in um
 set pitch_x 2.6
-set pitch_y 19.2
+set pitch_y 21.6
 set columns 10
 set rows 6
 
@@ -22,35 +22,30 @@ set gate_pad_top 7.735
 # tracks, as offsets from a finger's centre
 array set row_track {vss -5.5 d_sig -2.0 d_rep 1.5 vgb 5.0}
 set gate_track_base 8.35
-set channel_tap 10.6
+set channel_tap 12.95
 set gate_track_step 1.0
 set track_width 0.44
 
 # trunks beside the array
 set gate_trunks {g_ip g_qp vgb g_in g_qn}
 set drain_trunks {d_sig d_rep vss}
-set trunk_width 0.6
+set trunk_width 0.4
 set trunk_step 2.0
 set trunk_gap 2.0
 
 # Every unit is two fingers at (row, column) and its mirror (3 - row, 7 - column),
 # so the upper two rows are the lower two reversed. A finger is unit:gate:drain.
+# Signal and replica fill the inner rows, so the signal gates span one channel
+# pitch and no more.
 set placement {
-    {b0:vgb:vgb   s_ip:g_ip:d_sig r0:vgb:d_rep  b1:vgb:vgb   b2:vgb:vgb   r1:vgb:d_rep  s_qp:g_qp:d_sig b3:vgb:vgb}
-    {b4:vgb:vgb   r2:vgb:d_rep  s_in:g_in:d_sig b5:vgb:vgb   b6:vgb:vgb   s_qn:g_qn:d_sig r3:vgb:d_rep  b7:vgb:vgb}
+    {b0:vgb:vgb   b1:vgb:vgb     b2:vgb:vgb   b3:vgb:vgb     b4:vgb:vgb   b5:vgb:vgb     b6:vgb:vgb   b7:vgb:vgb}
+    {r0:vgb:d_rep s_ip:g_ip:d_sig r1:vgb:d_rep s_qp:g_qp:d_sig r2:vgb:d_rep s_in:g_in:d_sig r3:vgb:d_rep s_qn:g_qn:d_sig}
 }
 lappend placement [lreverse [lindex $placement 1]] [lreverse [lindex $placement 0]]
 
-# gate tracks of each array row, vgb between the two signal gates as a shield
-set gate_order {}
-foreach array_row $placement {
-    set nets {}
-    foreach finger $array_row {
-        set gate [lindex [split $finger :] 1]
-        if {$gate ne "vgb" && [lsearch $nets $gate] < 0} {lappend nets $gate}
-    }
-    lappend gate_order [linsert $nets 1 vgb]
-}
+# Gate tracks of each array row, nearest the fingers first. The upper inner row
+# swaps the phases so that each gate and its opposite have the same neighbours.
+set gate_order {{vgb} {g_ip g_qp vgb g_in g_qn} {g_in g_qn vgb g_ip g_qp} {vgb}}
 
 proc um {value} {return [format %.3fum $value]}
 
@@ -95,8 +90,8 @@ set array_left [expr {-$half_width}]
 set array_right [expr {($columns - 1) * $pitch_x + $half_width}]
 set first_gate_trunk [expr {$array_left - $trunk_gap}]
 set first_drain_trunk [expr {$array_right + $trunk_gap}]
-set track_left [expr {$first_gate_trunk - ([llength $gate_trunks] - 1) * $trunk_step - 0.5}]
-set track_right [expr {$first_drain_trunk + ([llength $drain_trunks] - 1) * $trunk_step + 0.5}]
+set outer_left [expr {$first_gate_trunk - ([llength $gate_trunks] - 1) * $trunk_step - 0.5}]
+set outer_right [expr {$first_drain_trunk + ([llength $drain_trunks] - 1) * $trunk_step + 0.5}]
 set index 0
 foreach net $gate_trunks {
     set trunk_x($net) [expr {$first_gate_trunk - $index * $trunk_step}]
@@ -108,20 +103,12 @@ foreach net $drain_trunks {
     incr index
 }
 
-# A track runs from its trunk across the fingers and no further.
-proc track {net y} {
-    global track_left track_right track_width trunk_x array_left array_right track_y
-    lappend track_y($net) $y
-    set half [expr {$track_width / 2.0}]
-    if {$trunk_x($net) < $array_left} {
-        set x1 $track_left
-        set x2 [expr {$array_right + 0.3}]
-    } else {
-        set x1 [expr {$array_left - 0.3}]
-        set x2 $track_right
-    }
-    paint_box metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    via2_at $trunk_x($net) $y
+# Every via1 to a track is recorded, so that each track can run from its trunk
+# to its farthest via and no further.
+proc connect {net x y} {
+    global reach
+    via1_at $x $y
+    lappend reach($net,[format %.3f $y]) $x
 }
 
 # Wire each finger: sources, drains and gates to their tracks
@@ -129,37 +116,50 @@ for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$row * $pitch_y}]
     set array_row [expr {$row - 1}]
     set active [expr {$array_row >= 0 && $array_row < 4}]
-
     if {$active} {
-        foreach net {vss d_sig d_rep vgb} {track $net [expr {$y + $row_track($net)}]}
         set nets [lindex $gate_order $array_row]
         for {set k 0} {$k < [llength $nets]} {incr k} {
             set gate_y($k) [expr {$y + $gate_track_base + $k * $gate_track_step}]
-            track [lindex $nets $k] $gate_y($k)
         }
-    } else {
-        track vss [expr {$y + $row_track(vss)}]
     }
 
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$column * $pitch_x}]
         set array_column [expr {$column - 1}]
-        via1_at [expr {$x + $strip_left}] [expr {$y + $row_track(vss)}]
+        connect vss [expr {$x + $strip_left}] [expr {$y + $row_track(vss)}]
 
         if {$active && $array_column >= 0 && $array_column < 8} {
             lassign [split [lindex $placement $array_row $array_column] :] unit gate drain
-            via1_at [expr {$x + $strip_right}] [expr {$y + $row_track($drain)}]
+            connect $drain [expr {$x + $strip_right}] [expr {$y + $row_track($drain)}]
             set k [lsearch [lindex $gate_order $array_row] $gate]
             paint_box metal1 [expr {$x - 0.2}] [expr {$y + $gate_pad_bottom}] \
                 [expr {$x + 0.2}] [expr {$gate_y($k) + 0.2}]
-            via1_at $x $gate_y($k)
+            connect $gate $x $gate_y($k)
         } else {
             # dummy: drain to vss, gate pad strapped to the source strip
-            via1_at [expr {$x + $strip_right}] [expr {$y + $row_track(vss)}]
+            connect vss [expr {$x + $strip_right}] [expr {$y + $row_track(vss)}]
             paint_box metal1 [expr {$x + $strip_left - $strip_half}] [expr {$y + $strip_top - 0.05}] \
                 [expr {$x - 0.5}] [expr {$y + $gate_pad_top}]
         }
     }
+
+    # Run each row track over the whole row, because metal over a gate can
+    # shift its threshold and every finger of a row must see the same cover.
+    foreach net {vss d_sig d_rep vgb} {
+        set key $net,[format %.3f [expr {$y + $row_track($net)}]]
+        if {[info exists reach($key)]} {lappend reach($key) $array_left $array_right}
+    }
+}
+
+# Draw the tracks from trunk to farthest via
+set half [expr {$track_width / 2.0}]
+foreach key [array names reach] {
+    lassign [split $key ,] net y
+    set xs [lsort -real [concat $reach($key) $trunk_x($net)]]
+    paint_box metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $half}] \
+        [expr {[lindex $xs end] + 0.3}] [expr {$y + $half}]
+    via2_at $trunk_x($net) $y
+    lappend track_y($net) $y
 }
 
 # Draw each trunk over the span of its tracks
@@ -175,8 +175,8 @@ foreach net [concat $gate_trunks $drain_trunks] {
 # Draw the substrate ring, with a tap strip across each channel
 set ring_width 0.8
 set strip_width 0.5
-set ring_left [expr {$track_left - 1.5}]
-set ring_right [expr {$track_right + 1.5}]
+set ring_left [expr {$outer_left - 1.5}]
+set ring_right [expr {$outer_right + 1.5}]
 set ring_bottom [expr {-$half_height - 2.5}]
 set ring_top [expr {($rows - 1) * $pitch_y + $half_height + 2.5}]
 set taps [list \
@@ -233,7 +233,8 @@ set index 1
 foreach net {g_ip g_in g_qp g_qn vgb d_sig d_rep vss} {
     set x $trunk_x($net)
     set top_end $trunk_top($net)
-    box [um [expr {$x - 0.3}]] [um [expr {$top_end - 0.6}]] [um [expr {$x + 0.3}]] [um $top_end]
+    set half_trunk [expr {$trunk_width / 2.0}]
+    box [um [expr {$x - $half_trunk}]] [um [expr {$top_end - 0.6}]] [um [expr {$x + $half_trunk}]] [um $top_end]
     label $net FreeSans 0.4um 0 0 0 c metal3
     port make $index
     incr index
