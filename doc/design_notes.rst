@@ -200,3 +200,95 @@ vdet drifts after enable in mismatch samples
    of peak-to-peak ripple. The ripple measurement now removes a fitted line and
    prints the slope as drift_mv_per_us. The drift itself is not fixed in the
    first cut.
+
+Rectifier core layout
+---------------------
+
+wakdet_rect_core is drawn by a Magic Tcl script that places the kit's own
+nfet_01v8 cells and wires them. ``make layout`` writes
+build/gds/wakdet_rect_core.gds and ``make layout-plot`` redraws the picture
+below. Each of the sixteen units is two fingers of W 15 um and L 1.2 um. The
+fingers form a 4 x 8 array inside a ring of dummies, on a 2.6 um column pitch
+and a 21.6 um row pitch, with every gate vertical and every finger in the same
+orientation (source on the left). The table shows the array as it is drawn,
+top row first. D is a dummy, whose gate, source and drain are at vss.
+
+===  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+Row  0     1     2     3     4     5     6     7     8     9
+===  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+5    D     D     D     D     D     D     D     D     D     D
+4    D     B7    B6    B5    B4    B3    B2    B1    B0    D
+3    D     Q-    R3    I-    R2    Q+    R1    I+    R0    D
+2    D     R0    I+    R1    Q+    R2    I-    R3    Q-    D
+1    D     B0    B1    B2    B3    B4    B5    B6    B7    D
+0    D     D     D     D     D     D     D     D     D     D
+===  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+
+I+, I-, Q+ and Q- are the signal units on g_ip, g_in, g_qp and g_qn, R0 to R3
+the replica units on d_rep, and B0 to B7 the diode-connected bias units on
+vgb. The two fingers of a unit sit at array positions (r, c) and
+(3 - r, 7 - c), mirrored through the array centre, so every unit has its
+centroid at the centre. A pair or a group is made of whole units, so its
+centroid is there too, and a linear gradient across the array moves the
+signal, replica and bias currents alike. Signal and replica fingers alternate
+in the two inner rows, and the bias units fill the outer rows.
+
+Each row of fingers has its metal2 tracks over its diffusion (vss and vgb, and
+d_sig and d_rep in the inner rows), and each track covers the whole row. The
+channel above a row carries its gate tracks. In the inner rows these are
+g_ip, g_qp, vgb, g_in and g_qn from the fingers up, with the phases swapped in
+the upper row, so that each gate and its opposite have the same neighbours.
+The tracks end at metal3 trunks beside the array: g_ip, g_qp, vgb, g_in and
+g_qn on the left, d_sig, d_rep and vss on the right. Every port is labelled
+on its trunk. A p-tap ring surrounds the cell, and a p-tap strip crosses each
+channel between rows.
+
+.. figure:: rect_core_layout.png
+
+   wakdet_rect_core as drawn, from ``make layout-plot``.
+
+The core's configuration holds one row on the extracted core: the signal
+drain current over the replica drain current, with every gate at vgb, both
+drains at 0.5 V and the bias units at 2.4 uA (scaled with absolute
+temperature). An error delta moves the no-signal level by delta*V_L, which
+is 3.2 steps of V_L/64 at 5%. The limit of 0.95 to 1.05 therefore keeps that
+level between about codes 9 and 15, and the held code at most about 19 with a
+margin of 4. ``signoff run signoff/wakdet_rect_core.toml`` gave these
+figures on the extracted layout, over 8 mismatch samples at each corner.
+
+=========  =================  ====================
+Corner     Least ratio        Greatest ratio
+=========  =================  ====================
+tt         0.9900             1.0175
+ss_cold    0.9874             1.0222
+ff_hot     0.9920             1.0140
+=========  =================  ====================
+
+Interior fingers too far from a tap
+   Magic's full rules found 48 errors of LU.2 (n-diffusion within 15 um of a
+   p-tap) with the ring alone, because the middle of the array was about
+   20 um from it. A p-tap strip now crosses every channel between rows and
+   joins the ring, so no diffusion is more than about 11 um from a tap.
+
+Gate wiring lowered the gate swing
+   The first drawing gave g_ip 34 fF of wiring, 7.4 fF of it to g_in. Every
+   track ran the full width of the cell, every trunk its full height, opposite
+   phases had neighbouring trunks and channel tracks, and the I+ and Q+ units
+   sat in the outer rows, three row pitches apart. The gate swing is set by
+   this load against the 1 pF coupling capacitor, so
+   ``signoff sim signoff/wakdet.toml sweep --corner tt`` gave a rise of
+   289.5 mV with the core extracted against 316.8 mV with ``--schematic``.
+   Gate tracks now run from their trunk to their farthest finger, trunks span
+   only their own tracks on a 2 um pitch, no trunk neighbours its opposite
+   phase, and every signal unit sits in the inner rows. Each gate has 12.6 to
+   13.9 fF, at most 0.3 fF of it to its opposite phase, and the same run gives
+   307.9 mV (gate swing 39.5 mV at 20 mV, against 40.0 mV on the schematic).
+
+Ratio row refused for its supply
+   signoff refused the row because the bench never uses vdd. The core has no
+   supply pin, so the row's reason says that its corners act through process
+   and temperature alone.
+
+Mismatch samples at typical only
+   With samples and no corners named, the row ran its samples at tt alone.
+   The row now names all three corners.
