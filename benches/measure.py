@@ -467,7 +467,210 @@ def flag(folder, vdd):
     report("level_dbmv", 20 * math.log10(amplitude * 1e3))
 
 
-BENCHES = {"flag": flag, "channel": channel, "channel_pre": channel_pre, "sweep": sweep, "ripple": ripple, "bias": bias}
+def read_complex(path):
+    """Frequency and the complex vectors of an ngspice wrdata file of an ac plot, each written as a real and an imaginary column."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no data file {path}")
+    with open(path) as handle:
+        header = [name.lower() for name in handle.readline().split()]
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable data ({error})")
+    if data.shape[0] < 2 or data.shape[1] != len(header) or header[0] != "frequency":
+        raise MeasureError(f"{path}: {data.shape[1]} columns under {header}, not frequency then vectors")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: non-finite values or a frequency that does not rise")
+    vectors = {}
+    for index in range(1, len(header), 2):
+        if index + 1 >= len(header) or header[index + 1] != header[index]:
+            raise MeasureError(f"{path}: {header[index]} has no imaginary column")
+        vectors[header[index]] = data[:, index] + 1j * data[:, index + 1]
+    return data[:, 0], vectors
+
+
+def read_scalars(path, names):
+    """The named values of a file of "name = value" lines, as ngspice's print writes them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no data file {path}")
+    values = {}
+    for line in open(path):
+        parts = line.split("=")
+        if len(parts) != 2:
+            raise MeasureError(f"{path}: unreadable line {line.strip()!r}")
+        try:
+            values[parts[0].strip().lower()] = float(parts[1])
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable value in {line.strip()!r}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value of {', '.join(missing)}")
+    if not all(math.isfinite(values[name]) for name in names):
+        raise MeasureError(f"{path}: non-finite values")
+    return values
+
+
+def tian_loop(z11, z21, z12, z22):
+    """Loop gain from the open-circuit impedances at the two ends of the probed resistor (Tian's probe, Norton form).
+
+    Index 1 is the end the loop drives and index 2 the end it senses; the
+    resistor's conductance comes from the first (lowest) frequency.
+    """
+    det = z11 * z22 - z12 * z21
+    conductance = float(np.real(z21[0] / det[0]))
+    if not conductance > 0:
+        raise MeasureError(f"probe conductance {conductance:g} is not positive")
+    forward = conductance * (z21 - z22)
+    returned = conductance * (z12 - z22)
+    loop_v = -(forward + 1) / forward
+    loop_i = -returned / (1 + returned)
+    return (loop_v * loop_i - 1) / (loop_v + loop_i + 2), conductance
+
+
+def phase_margin(frequency, loop, reference):
+    """Phase margin at the last unity-gain crossing, with the phase branch taken at the reference frequency."""
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    above = magnitude > 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falls) == 0:
+        raise MeasureError("the loop gain never falls through 1")
+    index = falls[-1]
+    low, high = math.log(magnitude[index]), math.log(magnitude[index + 1])
+    share = low / (low - high)
+    log_crossover = math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index])
+    crossover_phase = phase[index] + share * (phase[index + 1] - phase[index])
+    reference_phase = float(np.interp(math.log(reference), np.log(frequency), phase))
+    branch = 360 * math.floor(reference_phase / 360 + 0.5)
+    if abs(reference_phase - branch) > 90:
+        raise MeasureError(f"the loop phase is {reference_phase:.1f} degrees at {reference:g} Hz, so its feedback is not negative there")
+    return 180 + crossover_phase - branch, math.exp(log_crossover)
+
+
+def loop_bench(folder, reference):
+    frequency, vectors = read_complex(os.path.join(folder, "loop.txt"))
+    for name in ("z11", "z21", "z12", "z22"):
+        if name not in vectors:
+            raise MeasureError(f"no vector {name}")
+    loop, conductance = tian_loop(vectors["z11"], vectors["z21"], vectors["z12"], vectors["z22"])
+    margin, crossover = phase_margin(frequency, loop, reference)
+    report("probe_kohm", 1e-3 / conductance)
+    report("loop_ref_db", 20 * math.log10(abs(np.interp(math.log(reference), np.log(frequency), np.abs(loop)))))
+    report("crossover_mhz", crossover * 1e-6)
+    report("phase_margin_deg", margin)
+
+
+def gain_loop(folder, vdd):
+    """Loop gain of the I+ half of the gain stage, probed at R_f, referred to the IF."""
+    loop_bench(folder, IF_HZ)
+
+
+def cm_loop(folder, vdd):
+    """Loop gain of the replica bias loop, probed at its sense resistor, referred to 10 Hz."""
+    loop_bench(folder, 10.0)
+
+
+def comp(folder, vdd):
+    """Decisions of the comparator behind the real source networks, judged once the undisturbed input has settled.
+
+    The deck writes the pattern it applies (in DAC steps; vhigh where jump is
+    high), the DAC output level and step from the operating point, the
+    comparator's input, the undisturbed copy of it, the DAC output, cmp and the
+    comparator's supply current. The clock's first rising edge is at 50 ns.
+    """
+    table = read_table(os.path.join(folder, "comp.txt"), ["time", "v(cmp)", "v(inn)", "v(inp)", "v(quiet)", "v(pattern)",
+                                                         "v(jump)", "inn_level", "step", "i(vsupc)"])
+    time, out, inn, inp, quiet = table["time"], table["v(cmp)"], table["v(inn)"], table["v(inp)"], table["v(quiet)"]
+    inn_level, step = float(table["inn_level"][0]), float(table["step"][0])
+    if not step > 0:
+        raise MeasureError(f"DAC step {step:g} is not positive")
+    first_edge, high_input = 50e-9, 1.05
+    count = int((time[-1] - first_edge) / CLOCK_PERIOD)
+    if count < 20:
+        raise MeasureError(f"{count} decisions in the record")
+
+    # each decision at its falling edge, judged against the wanted sign
+    groups = {}
+    held = True
+    kick = 0.0
+    disturb = 0.0
+    inp_high = 0.0
+    for index in range(count):
+        rise = first_edge + index * CLOCK_PERIOD
+        fall, following = rise + CLOCK_PERIOD / 2, rise + CLOCK_PERIOD
+        decision = np.interp(fall, time, out) > vdd / 2
+        wanted = float(np.interp(rise - 10e-9, time, table["v(pattern)"]))
+        high = np.interp(rise - 10e-9, time, table["v(jump)"]) > 0.5
+        ideal = (np.interp(rise, time, quiet) - inn_level) / step
+        key = "high" if high else round(wanted, 3)
+        if high:
+            counted, right = ideal > 1, decision
+            inp_high = max(inp_high, float(np.interp(rise, time, inp)))
+        else:
+            counted, right = ideal / wanted >= 0.9, decision == (wanted > 0)
+            if counted:
+                error = abs((np.interp(rise, time, inp) - np.interp(rise, time, quiet))
+                            - (np.interp(rise, time, inn) - inn_level)) / step
+                disturb = max(disturb, error)
+        judged, errors = groups.get(key, (0, 0))
+        groups[key] = (judged + counted, errors + (counted and not right))
+
+        # kick on each input over the period, and cmp held through reset
+        span = (time >= rise) & (time <= min(following, time[-1]))
+        if index > 0:
+            start_inp = np.interp(rise, time, inp) - np.interp(rise, time, quiet)
+            kick = max(kick, float(np.max(np.abs(inp[span] - quiet[span] - start_inp))),
+                       float(np.max(np.abs(inn[span] - np.interp(rise, time, inn)))))
+        if index < count - 1:
+            after = (time >= fall) & (time <= following)
+            held = held and bool(np.all((out[after] > vdd / 2) == decision))
+
+    for key, (judged, errors) in sorted(groups.items(), key=lambda item: str(item[0])):
+        print(f"level {key}: {errors} errors in {judged} judged decisions")
+    fewest = min(judged for judged, _ in groups.values())
+    enough = fewest >= 20 and len(groups) == 5
+    plus = [errors for key, (_, errors) in groups.items() if key != "high" and key > 0]
+    minus = [errors for key, (_, errors) in groups.items() if key != "high" and key < 0]
+    report("judged_fewest", fewest)
+    report("dec_plus", float(enough and sum(plus) == 0))
+    report("dec_minus", float(not (enough and sum(minus) == 0)))
+    report("dec_high", float(enough and groups.get("high", (0, 1))[1] == 0 and inp_high > high_input - 0.05))
+    report("held", float(held))
+    report("kickback_mv", 1e3 * kick)
+    report("disturb_step", disturb)
+    report("current_ua", -1e6 * window_mean(time, table["i(vsupc)"], 3e-6, 11e-6))
+
+
+def noise(folder, vdd):
+    """Threshold margin over the rms noise at the comparator input, referred through the preamplifier gain."""
+    values = read_scalars(os.path.join(folder, "noise.txt"), ["margin_v", "preamp_gain", "det_noise_v", "out_noise_v"])
+    margin, gain, detector, output = (values[name] for name in ("margin_v", "preamp_gain", "det_noise_v", "out_noise_v"))
+    if not (margin > 0 and gain > 0 and detector > 0 and output > 0):
+        raise MeasureError("margin, gain and noise must all be positive")
+    report("preamp_gain", gain)
+    report("det_noise_uv", 1e6 * detector)
+    report("total_noise_uv", 1e6 * output / gain)
+    report("margin_mv", 1e3 * margin)
+    report("margin_sigma", margin * gain / output)
+
+
+def startup(folder, vdd):
+    """Reference current after a supply ramp, and 1% settling of a second copy enabled after the supply is up."""
+    table = read_table(os.path.join(folder, "startup.txt"), ["time", "i(vam_rect_ramp)", "i(vam_cm_ramp)", "v(vgb_ramp)",
+                                                            "i(vam_rect_edge)", "v(en_edge)"])
+    time = table["time"]
+    # the core's bias branch mirrors ibias_rect by 8/5
+    report("bias_ua", 1e6 * float(table["i(vam_rect_ramp)"][-1]) / 1.6)
+    report("ibias_cm_ua", 1e6 * float(table["i(vam_cm_ramp)"][-1]))
+    report("vgb_v", float(table["v(vgb_ramp)"][-1]))
+    enable = crossing(time, table["v(en_edge)"], vdd / 2, "rise")
+    current = table["i(vam_rect_edge)"]
+    final = settled_final(time, current, time[-1], 1e-6, 0.01 * abs(float(current[-1])))
+    report("settle_us", 1e6 * settle_time(time, current, enable, final, 0.01 * abs(final)))
+
+
+BENCHES = {"flag": flag, "channel": channel, "channel_pre": channel_pre, "sweep": sweep, "ripple": ripple, "bias": bias,
+           "gain_loop": gain_loop, "cm_loop": cm_loop, "comp": comp, "noise": noise, "startup": startup}
 
 
 def main(argv):

@@ -47,7 +47,7 @@ xlcmp cmp 0 0 vdrv vdrv cmp_l sky130_fd_sc_hd__buf_1
 * operating point and margin
 op
 print v(xdut.vgb) v(vdet) v(xdut.vth) v(xdut.tap8)
-let margin_value = margin*v(xdut.tap8)/32
+let margin_value = margin*(v(xdut.tap9) - v(xdut.tap8))
 set margin_v = "$&margin_value"
 
 * preamplifier gain from vdet minus vth to its outputs
@@ -65,15 +65,10 @@ noise v(xdut.xcomp.ap, xdut.xcomp.an) vip dec 20 100 1G
 let out_value = onoise_total
 set out_v = "$&out_value"
 
+let margin_v = $margin_v
 let preamp_gain = $gain
-let det_noise_uv = $det_v*1e6
-let total_noise_uv = $out_v/$gain*1e6
-let margin_mv = $margin_v*1e3
-let margin_sigma = $margin_v*$gain/$out_v
-echo "preamp_gain = $&preamp_gain"
-echo "det_noise_uv = $&det_noise_uv"
-echo "total_noise_uv = $&total_noise_uv"
-echo "margin_mv = $&margin_mv"
-echo "margin_sigma = $&margin_sigma"
+let det_noise_v = $det_v
+let out_noise_v = $out_v
+print margin_v preamp_gain det_noise_v out_noise_v > noise.txt
 .endc
 .end

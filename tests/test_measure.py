@@ -481,5 +481,215 @@ class Flag(unittest.TestCase):
         self.assertEqual(status, 1)
 
 
+def two_stage_loop(frequency, feedback_ohm=130e3):
+    """Open-circuit impedances at the ends of the feedback resistor of a two-stage amplifier, and its exact return ratio.
+
+    Stage one (gm1 into R_m, C_m) inverts the virtual ground x, stage two (gm2
+    into R_L, C_L) drives the output, and R_f returns the output to x, which has
+    R_in and C_x to ground.
+    """
+    omega = 2j * np.pi * frequency
+    gm1, gm2, rm, cm, rl, cl, rin, cx = 2e-5, 1e-3, 1e5, 16e-12, 2e5, 0.4e-12, 20e3, 0.1e-12
+    admittance = np.zeros((len(frequency), 3, 3), complex)
+    admittance[:, 0, 0] = 1 / rm + omega * cm
+    admittance[:, 0, 2] = gm1
+    admittance[:, 1, 1] = 1 / rl + omega * cl + 1 / feedback_ohm
+    admittance[:, 1, 2] = -1 / feedback_ohm
+    admittance[:, 1, 0] = -gm2
+    admittance[:, 2, 2] = 1 / rin + omega * cx + 1 / feedback_ohm
+    admittance[:, 2, 1] = -1 / feedback_ohm
+    columns = []
+    for node in (1, 2):
+        current = np.zeros((len(frequency), 3, 1), complex)
+        current[:, node, 0] = 1
+        columns.append(np.linalg.solve(admittance, current)[..., 0])
+    z11, z21, z12, z22 = columns[0][:, 1], columns[0][:, 2], columns[1][:, 1], columns[1][:, 2]
+
+    # return ratio of gm1 with both transconductors off in the passive network
+    out_y = 1 / rl + omega * cl + 1 / feedback_ohm
+    x_y = 1 / rin + omega * cx + 1 / feedback_ohm
+    transfer = (1 / feedback_ohm) / (out_y * x_y - feedback_ohm ** -2)
+    return (z11, z21, z12, z22), gm1 * gm2 * transfer / (1 / rm + omega * cm)
+
+
+def write_complex(folder, name, frequency, vectors):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write("frequency " + " ".join(f"{key} {key}" for key in vectors) + "\n")
+        data = [frequency] + [part for vector in vectors.values() for part in (vector.real, vector.imag)]
+        np.savetxt(handle, np.column_stack(data))
+
+
+class Loop(unittest.TestCase):
+    frequency = np.logspace(1, 9, 801)
+
+    def test_two_pole_margin(self):
+        # A0 = 100 with poles at 10 kHz and 10 MHz
+        first, second, gain = 1e4, 1e7, 100.0
+        loop = gain / ((1 + 1j * self.frequency / first) * (1 + 1j * self.frequency / second))
+        squares = np.roots([1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2])
+        crossover = math.sqrt(max(squares.real))
+        expected = 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+        margin, found = measure.phase_margin(self.frequency, loop, 10.0)
+        self.assertAlmostEqual(margin, expected, delta=0.05)
+        self.assertAlmostEqual(found / crossover, 1, delta=2e-3)
+
+    def test_positive_feedback_fails(self):
+        loop = -100 / ((1 + 1j * self.frequency / 1e4) * (1 + 1j * self.frequency / 1e7))
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(self.frequency, loop, 10.0)
+
+    def test_tian_probe_against_return_ratio(self):
+        impedances, exact = two_stage_loop(self.frequency)
+        loop, conductance = measure.tian_loop(*impedances)
+        self.assertAlmostEqual(1 / conductance, 130e3, delta=1)
+        expected, _ = measure.phase_margin(self.frequency, exact, 10.0)
+        margin, _ = measure.phase_margin(self.frequency, loop, 10.0)
+        self.assertAlmostEqual(margin, expected, delta=0.01)
+        self.assertGreater(expected, 30)
+
+    def test_bench_from_file(self):
+        impedances, exact = two_stage_loop(self.frequency)
+        expected, crossover = measure.phase_margin(self.frequency, exact, 10.0)
+        with tempfile.TemporaryDirectory() as folder:
+            write_complex(folder, "loop.txt", self.frequency, dict(zip(("z11", "z21", "z12", "z22"), impedances)))
+            status, figures = run_saved("cm_loop", folder)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["phase_margin_deg"], expected, delta=0.01)
+        self.assertAlmostEqual(figures["crossover_mhz"], crossover * 1e-6, delta=1e-3)
+        self.assertAlmostEqual(figures["probe_kohm"], 130, delta=0.01)
+
+    def test_swapped_ends_fail(self):
+        z11, z21, z12, z22 = two_stage_loop(self.frequency)[0]
+        with self.assertRaises(measure.MeasureError):
+            measure.tian_loop(z22, z12, z21, z11)
+
+    def test_missing_imaginary_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "loop.txt")
+            with open(path, "w") as handle:
+                handle.write("frequency z11 z21\n1 1 1\n2 1 1\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_complex(path)
+
+
+def run_saved(bench, folder):
+    from io import StringIO
+    from contextlib import redirect_stdout, redirect_stderr
+    os.environ["SIGNOFF_DIR"] = folder
+    os.environ["SIGNOFF_VDD"] = "1.8"
+    out = StringIO()
+    with redirect_stdout(out), redirect_stderr(StringIO()):
+        status = measure.main(["measure.py", bench])
+    figures = {}
+    for line in out.getvalue().splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return status, figures
+
+
+def comp_record(wrong=None, inverted=False, glitch=False):
+    """The comparator bench's record with ideal decisions, a 0.3 mV kick on inp and 0.2 mV on inn."""
+    vdd, level, step = 1.8, 0.2, 5e-3
+    time = np.arange(0, 34e-6, 0.5e-9)
+    pattern = np.select([time < 3.02e-6, time < 11.02e-6, time < 20.02e-6, time < 28.02e-6], [1, -1, 0.3, -0.3], 0.0)
+    jump = np.where(time >= 28.03e-6, 1.0, 0.0)
+    quiet = two_pole(time, level + step * pattern + jump * (1.05 - level), 0.3e-6, 1e-9)
+    rises = 50e-9 + measure.CLOCK_PERIOD * np.arange(340)
+    since = (time - 50e-9) % measure.CLOCK_PERIOD
+    kick = np.where(time >= 50e-9, np.exp(-since / 5e-9), 0.0)
+    inp, inn = quiet + 0.3e-3 * kick, level + 0.2e-3 * kick
+    decisions = np.interp(rises, time, quiet) > level
+    if wrong is not None:
+        decisions[wrong] = not decisions[wrong]
+    if inverted:
+        decisions = ~decisions
+    index = np.clip(np.floor((time - 55e-9) / measure.CLOCK_PERIOD).astype(int), 0, 339)
+    out = np.where((time >= 55e-9) & decisions[index], vdd, 0.0)
+    if glitch:
+        out[(time > 10.12e-6) & (time < 10.13e-6)] = vdd - out[(time > 10.12e-6) & (time < 10.13e-6)]
+    return {"time": time, "v(cmp)": out, "v(inn)": inn, "v(inp)": inp, "v(quiet)": quiet, "v(pattern)": pattern,
+            "v(jump)": jump, "inn_level": np.full(len(time), level), "step": np.full(len(time), step),
+            "i(vsupc)": np.full(len(time), -5e-6)}
+
+
+class Comparator(unittest.TestCase):
+    def test_ideal_decisions(self):
+        status, figures = run_bench("comp", "comp.txt", comp_record())
+        self.assertEqual(status, 0)
+        self.assertEqual((figures["dec_plus"], figures["dec_minus"], figures["dec_high"], figures["held"]), (1, 0, 1, 1))
+        self.assertAlmostEqual(figures["kickback_mv"], 0.3, delta=0.01)
+        self.assertAlmostEqual(figures["current_ua"], 5, delta=1e-6)
+        self.assertGreaterEqual(figures["judged_fewest"], 20)
+
+    def test_one_wrong_decision_at_a_third_step(self):
+        status, figures = run_bench("comp", "comp.txt", comp_record(wrong=150))
+        self.assertEqual(status, 0)
+        self.assertEqual((figures["dec_plus"], figures["dec_minus"]), (0, 0))
+
+    def test_inverted_output(self):
+        status, figures = run_bench("comp", "comp.txt", comp_record(inverted=True))
+        self.assertEqual(status, 0)
+        self.assertEqual((figures["dec_plus"], figures["dec_minus"], figures["dec_high"]), (0, 1, 0))
+
+    def test_output_lost_in_reset(self):
+        status, figures = run_bench("comp", "comp.txt", comp_record(glitch=True))
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["held"], 0)
+
+    def test_missing_column_fails(self):
+        columns = comp_record()
+        del columns["v(quiet)"]
+        status, _ = run_bench("comp", "comp.txt", columns)
+        self.assertEqual(status, 1)
+
+
+class Noise(unittest.TestCase):
+    def run_noise(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "noise.txt"), "w") as handle:
+                handle.write(text)
+            return run_saved("noise", folder)
+
+    def test_known_margin(self):
+        status, figures = self.run_noise("margin_v = 6.0e-03\npreamp_gain = 4.0\ndet_noise_v = 1.0e-04\n"
+                                         "out_noise_v = 8.0e-04\n")
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["margin_sigma"], 30, delta=1e-6)
+        self.assertAlmostEqual(figures["total_noise_uv"], 200, delta=1e-6)
+
+    def test_missing_value_fails(self):
+        status, _ = self.run_noise("margin_v = 6.0e-03\npreamp_gain = 4.0\ndet_noise_v = 1.0e-04\n")
+        self.assertEqual(status, 1)
+
+    def test_garbled_value_fails(self):
+        status, _ = self.run_noise("margin_v = 6.0e-03\npreamp_gain = four\ndet_noise_v = 1.0e-04\n"
+                                   "out_noise_v = 8.0e-04\n")
+        self.assertEqual(status, 1)
+
+
+def startup_record(tail=0.0):
+    time = np.arange(0, 112e-6, 5e-9)
+    ramp = np.minimum(time / 100e-6, 1)
+    since = np.maximum(time - 105e-6, 0)
+    edge = 2.4e-6 * (1 - (1 - tail) * np.exp(-since / 0.3e-6) - tail * np.exp(-since / 10e-6))
+    return {"time": time, "i(vam_rect_ramp)": 2.4e-6 * ramp, "i(vam_cm_ramp)": 1.5e-6 * ramp,
+            "v(vgb_ramp)": 0.45 * ramp, "i(vam_rect_edge)": np.where(time >= 105e-6, edge, 0.0),
+            "v(en_edge)": np.where(time >= 105e-6, 1.8, 0.0)}
+
+
+class Startup(unittest.TestCase):
+    def test_known_currents(self):
+        status, figures = run_bench("startup", "startup.txt", startup_record())
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["bias_ua"], 1.5, delta=1e-6)
+        self.assertAlmostEqual(figures["ibias_cm_ua"], 1.5, delta=1e-6)
+        self.assertAlmostEqual(figures["settle_us"], 0.3 * math.log(100), delta=0.01)
+
+    def test_slow_tail_fails(self):
+        status, _ = run_bench("startup", "startup.txt", startup_record(tail=0.05))
+        self.assertEqual(status, 1)
+
+
 if __name__ == "__main__":
     unittest.main()
