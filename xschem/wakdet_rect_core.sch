@@ -13,7 +13,7 @@ C {iopin.sym} -400 -140 0 0 {name=p5 lab=vgb}
 C {opin.sym} -250 -300 0 0 {name=p6 lab=d_sig}
 C {opin.sym} -250 -260 0 0 {name=p7 lab=d_rep}
 C {iopin.sym} -250 -220 0 0 {name=p8 lab=vss}
-T {Sixteen identical units, W/L 25 and 36 um2: weak inversion up to ff_hot, 4 x 4 common centroid} 0 -330 0 0 0.3 0.3 {}
+T {Sixteen identical units, W/L 25 and 36 um2: weak inversion up to ff_hot; drawn as two fingers each in a 4 x 8 common-centroid array} 0 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=Msig_ip
 W=30
 L=1.2
