@@ -6,7 +6,7 @@ CELLS := wakdet_gain wakdet_cmbias wakdet_short wakdet_rect_core wakdet_rect_in 
          wakdet_det_load wakdet_ptat wakdet_dac5 wakdet_comp
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl layout layout-plot clean setup channel test
+.PHONY: all netlist rtl layout layout-plot clean setup channel test crossings
 
 all: netlist rtl layout
 
@@ -58,3 +58,32 @@ channel: setup all
 	signoff sim signoff/wakdet.toml channel --corner tt
 	python3 benches/plots.py channel $(CHANNEL_RUN)/channel.txt build/channel_tt.png \
 	  "wakdet channel at tt, 20 mV tone, schematic (signoff sim channel --corner tt)"
+
+# each block's shortest bench at the crossed corners, nominal, two runs at a time
+CROSSINGS := signoff/crossings/wakdet_crossings.toml
+CROSSING_CORNERS := ss_cold_1v98 ss_hot_1v62 ff_hot_1v62 ff_cold_1v98 ff_hot_rc_high ss_cold_rc_low
+CROSSING_BENCHES := comp sweep startup bias noise gain_op gain_loop cm_loop short
+# Every run gets its own --out folder, so two corners of one bench can run at once
+# and each deck and log is kept beside the run's output.
+crossings: all
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P 2 -n 2 sh -c 'echo "crossings: running $$0 at $$1"; \
+	    signoff sim $(CROSSINGS) $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$$0.$$1 \
+	      >build/crossings/$$0.$$1.log 2>&1; \
+	    echo "signoff sim exit status $$?" >>build/crossings/$$0.$$1.log'
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  log=build/crossings/$$bench.$$corner.log; \
+	  figures=$$(sed -n "s/^$$bench $$corner: //p" $$log | head -n 1); \
+	  rows=$$(sed -n -e "s/ at $$corner\$$//" -e 's/ on the schematic:/:/' -e 's/^row \([^,]*\), /\1 /p' $$log | paste -s -d '|' - | sed 's/|/ | /g'); \
+	  if ! grep -q '^signoff sim exit status' $$log || [ -z "$$figures" ] || [ -z "$$rows" ] || \
+	     grep -q -e '^row .*, not measured' -e '^SIGNOFF ERROR' $$log; then verdict=FAILED; \
+	  elif grep -q '^row .*, missed' $$log; then verdict=MISSED; \
+	  elif grep -q '^signoff sim exit status 0$$' $$log; then verdict=met; \
+	  else verdict=FAILED; fi; \
+	  [ -n "$$figures" ] || figures="no figures, $$(head -n 1 $$log 2>/dev/null)"; \
+	  echo "$$verdict $$bench $$corner: $$figures | $$rows"; \
+	done; done | tee build/crossings/summary.txt
+	@awk '{count[$$1]++} END {printf "crossings: %d runs, %d met, %d missed, %d failed to run\n", NR, count["met"], count["MISSED"], count["FAILED"]; exit (NR == 0 || count["met"] < NR)}' \
+	  build/crossings/summary.txt
