@@ -344,13 +344,13 @@ In every case the gain outputs are still decaying from the step that
 precharge release leaves on them, at 0.17 to 0.20 mV/us over the last 2 us
 with a time constant of about 3 to 5 us, and the rectifier gates follow the
 slope of that decay through the coupling capacitors and gate resistors, so
-their tail does not shrink within the record. The drift is far inside the
-1% band, but the final value cannot be shown within a tenth of it. The bias
-bench fails in the same way at tt, ss_cold and ff_hot
+their tail does not shrink within the record. The drift is far inside the 1%
+band, but the record ends before its final value can be shown within a tenth
+of the band. The bias bench fails in the same way at tt, ss_cold and ff_hot
 (``signoff sim signoff/wakdet.toml bias --corner tt``, and likewise at the
-other two), so the failure is not particular to the crossings. The fix
-belongs to the gain stage, whose slow mode must settle before release or
-leave each half at its own equilibrium.
+other two), so the failure is not particular to the crossings. A longer
+record, or a gain stage whose slow mode settles before release, will give
+the row its figure.
 
 Where the bench does measure, the slowest bias settles 1.91 to 1.93 us after
 enable, because the rectifier gates and gain outputs step when precharge is
