@@ -209,9 +209,9 @@ C {lab_pin.sym} 1580 100 0 0 {name=l41 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1620 130 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 100 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {2 units of MN1, outsinks MPU once the core runs} 1540 145 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MS
-W=0.42
-L=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 100 0 0 {name=MS
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -220,14 +220,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 70 0 1 {name=l44 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1980 100 0 0 {name=l45 sig_type=std_logic lab=sx}
-C {lab_pin.sym} 2020 130 0 1 {name=l46 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 2020 130 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 100 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {start-up injector, pg to ng while sx is high} 1940 145 0 0 0.25 0.25 {}
+T {start-up injector, lvt, pulls pg to vss while sx is high} 1940 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=MPD
 W=0.42
 L=0.15
@@ -300,3 +300,64 @@ device="wire load estimate"}
 C {lab_pin.sym} 2800 -330 0 0 {name=l62 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 2800 -270 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {Cwire_* are wire-load estimates} 2300 -400 0 0 0.25 0.25 {}
+T {Start-up kick and vgb boost at enable} 0 500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 650 0 0 {name=Ckick model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 620 0 0 {name=lb1 sig_type=std_logic lab=en}
+C {lab_pin.sym} 0 680 0 0 {name=lb2 sig_type=std_logic lab=sx}
+T {0.2 pF, lifts sx to 0.9 V at enable, core up in 0.2 us} -60 695 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 400 650 0 0 {name=Rtimer
+W=0.35
+L=500
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 620 0 0 {name=lb3 sig_type=std_logic lab=en}
+C {lab_pin.sym} 400 680 0 0 {name=lb4 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 380 650 0 0 {name=lb5 sig_type=std_logic lab=vss}
+T {0.5 MOhm into 1 pF, boost ends 0.25 to 0.35 us after enable} 340 695 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 650 0 0 {name=Ctimer model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 620 0 0 {name=lb6 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 800 680 0 0 {name=lb7 sig_type=std_logic lab=vss}
+T {1 pF timing capacitor} 740 695 0 0 0.25 0.25 {}
+C {sky130_stdcells/buf_1.sym} 1200 650 0 0 {name=xboost_end VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1160 650 0 0 {name=lb8 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 1240 650 0 1 {name=lb9 sig_type=std_logic lab=boost_off}
+T {squares the RC edge} 1140 695 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 650 0 0 {name=MPBSW
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 680 0 1 {name=lb10 sig_type=std_logic lab=boost_src}
+C {lab_pin.sym} 1580 650 0 0 {name=lb11 sig_type=std_logic lab=boost_off}
+C {lab_pin.sym} 1620 620 0 1 {name=lb12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 650 0 1 {name=lb13 sig_type=std_logic lab=vdd}
+T {source switch, off once the boost ends} 1540 695 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 650 0 0 {name=MPBOOST
+W=6
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 680 0 1 {name=lb14 sig_type=std_logic lab=ibias_rect}
+C {lab_pin.sym} 1980 650 0 0 {name=lb15 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2020 620 0 1 {name=lb16 sig_type=std_logic lab=boost_src}
+C {lab_pin.sym} 2020 650 0 1 {name=lb17 sig_type=std_logic lab=vdd}
+T {W/L 12 against 8 units of W/L 1, over twice ibias_rect into vgb} 1940 695 0 0 0.25 0.25 {}
