@@ -59,7 +59,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -480 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -480 0 1 {name=l1 sig_type=std_logic lab=vdd_load}
 C {lab_pin.sym} -20 -450 0 0 {name=l2 sig_type=std_logic lab=d_sig}
 C {lab_pin.sym} 20 -420 0 1 {name=l3 sig_type=std_logic lab=d_sig}
 C {lab_pin.sym} 20 -450 0 1 {name=l4 sig_type=std_logic lab=vdd}
@@ -78,30 +78,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -480 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -480 0 1 {name=l5 sig_type=std_logic lab=vdd_load}
 C {lab_pin.sym} 180 -450 0 0 {name=l6 sig_type=std_logic lab=d_sig}
 C {lab_pin.sym} 220 -420 0 1 {name=l7 sig_type=std_logic lab=vl}
 C {lab_pin.sym} 220 -450 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {same unit as the replica side} 160 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -450 0 0 {name=Moff_sig
-W=0.5
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -180 -480 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -220 -450 0 0 {name=l10 sig_type=std_logic lab=en}
-C {lab_pin.sym} -180 -420 0 1 {name=l11 sig_type=std_logic lab=d_sig}
-C {lab_pin.sym} -180 -450 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {holds the mirror off while en is low, small for low leakage} -240 -405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -450 0 0 {name=Rl0
 W=0.69
 L=7.2
@@ -423,30 +404,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 170 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 170 0 1 {name=l116 sig_type=std_logic lab=vdd_load}
 C {lab_pin.sym} -20 200 0 0 {name=l117 sig_type=std_logic lab=d_rep}
 C {lab_pin.sym} 20 230 0 1 {name=l118 sig_type=std_logic lab=d_rep}
 C {lab_pin.sym} 20 200 0 1 {name=l119 sig_type=std_logic lab=vdd}
 T {diode, 1:8 with the Mrep_out units} -40 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 200 0 0 {name=Moff_rep
-W=0.5
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -180 170 0 1 {name=l120 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -220 200 0 0 {name=l121 sig_type=std_logic lab=en}
-C {lab_pin.sym} -180 230 0 1 {name=l122 sig_type=std_logic lab=d_rep}
-C {lab_pin.sym} -180 200 0 1 {name=l123 sig_type=std_logic lab=vdd}
-T {small, only holds the gates at vdd} -240 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=Mrep_out0
 W=10
 L=6
@@ -461,7 +423,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 170 0 1 {name=l124 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 170 0 1 {name=l124 sig_type=std_logic lab=vdd_load}
 C {lab_pin.sym} 180 200 0 0 {name=l125 sig_type=std_logic lab=d_rep}
 C {lab_pin.sym} 220 230 0 1 {name=l126 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 220 200 0 1 {name=l127 sig_type=std_logic lab=vdd}
@@ -479,7 +441,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 370 170 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 370 170 0 1 {name=l128 sig_type=std_logic lab=vdd_load}
 C {lab_pin.sym} 330 200 0 0 {name=l129 sig_type=std_logic lab=d_rep}
 C {lab_pin.sym} 370 230 0 1 {name=l130 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 370 200 0 1 {name=l131 sig_type=std_logic lab=vdd}
@@ -497,7 +459,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 520 170 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 170 0 1 {name=l132 sig_type=std_logic lab=vdd_load}
 C {lab_pin.sym} 480 200 0 0 {name=l133 sig_type=std_logic lab=d_rep}
 C {lab_pin.sym} 520 230 0 1 {name=l134 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 520 200 0 1 {name=l135 sig_type=std_logic lab=vdd}
@@ -515,7 +477,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 670 170 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 670 170 0 1 {name=l136 sig_type=std_logic lab=vdd_load}
 C {lab_pin.sym} 630 200 0 0 {name=l137 sig_type=std_logic lab=d_rep}
 C {lab_pin.sym} 670 230 0 1 {name=l138 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 670 200 0 1 {name=l139 sig_type=std_logic lab=vdd}
@@ -533,7 +495,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 820 170 0 1 {name=l140 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 170 0 1 {name=l140 sig_type=std_logic lab=vdd_load}
 C {lab_pin.sym} 780 200 0 0 {name=l141 sig_type=std_logic lab=d_rep}
 C {lab_pin.sym} 820 230 0 1 {name=l142 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 820 200 0 1 {name=l143 sig_type=std_logic lab=vdd}
@@ -551,7 +513,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 970 170 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 970 170 0 1 {name=l144 sig_type=std_logic lab=vdd_load}
 C {lab_pin.sym} 930 200 0 0 {name=l145 sig_type=std_logic lab=d_rep}
 C {lab_pin.sym} 970 230 0 1 {name=l146 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 970 200 0 1 {name=l147 sig_type=std_logic lab=vdd}
@@ -569,7 +531,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 170 0 1 {name=l148 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 170 0 1 {name=l148 sig_type=std_logic lab=vdd_load}
 C {lab_pin.sym} 1080 200 0 0 {name=l149 sig_type=std_logic lab=d_rep}
 C {lab_pin.sym} 1120 230 0 1 {name=l150 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 1120 200 0 1 {name=l151 sig_type=std_logic lab=vdd}
@@ -587,514 +549,544 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1270 170 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1270 170 0 1 {name=l152 sig_type=std_logic lab=vdd_load}
 C {lab_pin.sym} 1230 200 0 0 {name=l153 sig_type=std_logic lab=d_rep}
 C {lab_pin.sym} 1270 230 0 1 {name=l154 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 1270 200 0 1 {name=l155 sig_type=std_logic lab=vdd}
-T {Each segment is 8 units in parallel (mult=8, one mismatch draw scaled by the model) carrying 8x the replica current, so tap31 sits under 30 kOhm} 0 330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=Rbase0
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 0 770 0 0 {name=l156 sig_type=std_logic lab=tap0}
-C {lab_pin.sym} 0 830 0 0 {name=l157 sig_type=std_logic lab=rb1}
-C {lab_pin.sym} -20 800 0 0 {name=l158 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 800 0 0 {name=Rbase1
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 100 770 0 0 {name=l159 sig_type=std_logic lab=rb1}
-C {lab_pin.sym} 100 830 0 0 {name=l160 sig_type=std_logic lab=rb2}
-C {lab_pin.sym} 80 800 0 0 {name=l161 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 800 0 0 {name=Rbase2
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 200 770 0 0 {name=l162 sig_type=std_logic lab=rb2}
-C {lab_pin.sym} 200 830 0 0 {name=l163 sig_type=std_logic lab=rb3}
-C {lab_pin.sym} 180 800 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 800 0 0 {name=Rbase3
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 300 770 0 0 {name=l165 sig_type=std_logic lab=rb3}
-C {lab_pin.sym} 300 830 0 0 {name=l166 sig_type=std_logic lab=rb4}
-C {lab_pin.sym} 280 800 0 0 {name=l167 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=Rbase4
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 400 770 0 0 {name=l168 sig_type=std_logic lab=rb4}
-C {lab_pin.sym} 400 830 0 0 {name=l169 sig_type=std_logic lab=rb5}
-C {lab_pin.sym} 380 800 0 0 {name=l170 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 800 0 0 {name=Rbase5
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 500 770 0 0 {name=l171 sig_type=std_logic lab=rb5}
-C {lab_pin.sym} 500 830 0 0 {name=l172 sig_type=std_logic lab=rb6}
-C {lab_pin.sym} 480 800 0 0 {name=l173 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=Rbase6
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 600 770 0 0 {name=l174 sig_type=std_logic lab=rb6}
-C {lab_pin.sym} 600 830 0 0 {name=l175 sig_type=std_logic lab=rb7}
-C {lab_pin.sym} 580 800 0 0 {name=l176 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=Rbase7
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 700 770 0 0 {name=l177 sig_type=std_logic lab=rb7}
-C {lab_pin.sym} 700 830 0 0 {name=l178 sig_type=std_logic lab=rb8}
-C {lab_pin.sym} 680 800 0 0 {name=l179 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=Rbase8
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 800 770 0 0 {name=l180 sig_type=std_logic lab=rb8}
-C {lab_pin.sym} 800 830 0 0 {name=l181 sig_type=std_logic lab=rb9}
-C {lab_pin.sym} 780 800 0 0 {name=l182 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=Rbase9
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 900 770 0 0 {name=l183 sig_type=std_logic lab=rb9}
-C {lab_pin.sym} 900 830 0 0 {name=l184 sig_type=std_logic lab=rb10}
-C {lab_pin.sym} 880 800 0 0 {name=l185 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=Rbase10
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1000 770 0 0 {name=l186 sig_type=std_logic lab=rb10}
-C {lab_pin.sym} 1000 830 0 0 {name=l187 sig_type=std_logic lab=rb11}
-C {lab_pin.sym} 980 800 0 0 {name=l188 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 800 0 0 {name=Rbase11
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1100 770 0 0 {name=l189 sig_type=std_logic lab=rb11}
-C {lab_pin.sym} 1100 830 0 0 {name=l190 sig_type=std_logic lab=rb12}
-C {lab_pin.sym} 1080 800 0 0 {name=l191 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=Rbase12
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 0 930 0 0 {name=l192 sig_type=std_logic lab=rb12}
-C {lab_pin.sym} 0 990 0 0 {name=l193 sig_type=std_logic lab=rb13}
-C {lab_pin.sym} -20 960 0 0 {name=l194 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 960 0 0 {name=Rbase13
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 100 930 0 0 {name=l195 sig_type=std_logic lab=rb13}
-C {lab_pin.sym} 100 990 0 0 {name=l196 sig_type=std_logic lab=rb14}
-C {lab_pin.sym} 80 960 0 0 {name=l197 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 960 0 0 {name=Rbase14
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 200 930 0 0 {name=l198 sig_type=std_logic lab=rb14}
-C {lab_pin.sym} 200 990 0 0 {name=l199 sig_type=std_logic lab=rb15}
-C {lab_pin.sym} 180 960 0 0 {name=l200 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 960 0 0 {name=Rbase15
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 300 930 0 0 {name=l201 sig_type=std_logic lab=rb15}
-C {lab_pin.sym} 300 990 0 0 {name=l202 sig_type=std_logic lab=rb16}
-C {lab_pin.sym} 280 960 0 0 {name=l203 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 960 0 0 {name=Rbase16
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 400 930 0 0 {name=l204 sig_type=std_logic lab=rb16}
-C {lab_pin.sym} 400 990 0 0 {name=l205 sig_type=std_logic lab=rb17}
-C {lab_pin.sym} 380 960 0 0 {name=l206 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 960 0 0 {name=Rbase17
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 500 930 0 0 {name=l207 sig_type=std_logic lab=rb17}
-C {lab_pin.sym} 500 990 0 0 {name=l208 sig_type=std_logic lab=rb18}
-C {lab_pin.sym} 480 960 0 0 {name=l209 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 960 0 0 {name=Rbase18
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 600 930 0 0 {name=l210 sig_type=std_logic lab=rb18}
-C {lab_pin.sym} 600 990 0 0 {name=l211 sig_type=std_logic lab=rb19}
-C {lab_pin.sym} 580 960 0 0 {name=l212 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 960 0 0 {name=Rbase19
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 700 930 0 0 {name=l213 sig_type=std_logic lab=rb19}
-C {lab_pin.sym} 700 990 0 0 {name=l214 sig_type=std_logic lab=rb20}
-C {lab_pin.sym} 680 960 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 960 0 0 {name=Rbase20
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 800 930 0 0 {name=l216 sig_type=std_logic lab=rb20}
-C {lab_pin.sym} 800 990 0 0 {name=l217 sig_type=std_logic lab=rb21}
-C {lab_pin.sym} 780 960 0 0 {name=l218 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 960 0 0 {name=Rbase21
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 900 930 0 0 {name=l219 sig_type=std_logic lab=rb21}
-C {lab_pin.sym} 900 990 0 0 {name=l220 sig_type=std_logic lab=rb22}
-C {lab_pin.sym} 880 960 0 0 {name=l221 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 960 0 0 {name=Rbase22
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1000 930 0 0 {name=l222 sig_type=std_logic lab=rb22}
-C {lab_pin.sym} 1000 990 0 0 {name=l223 sig_type=std_logic lab=rb23}
-C {lab_pin.sym} 980 960 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 960 0 0 {name=Rbase23
-W=0.69
-L=7.2
-model=res_high_po
-spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1100 930 0 0 {name=l225 sig_type=std_logic lab=rb23}
-C {lab_pin.sym} 1100 990 0 0 {name=l226 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1080 960 0 0 {name=l227 sig_type=std_logic lab=vss}
-T {24 segments under tap0} 0 720 0 0 0.25 0.25 {}
+T {Each step is 16 units in parallel carrying 8x the replica current: V_L/64 a step, taps 12.7 to 20.2 kOhm} 0 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 450 0 0 {name=Rtap0
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 0 420 0 0 {name=l228 sig_type=std_logic lab=tap1}
-C {lab_pin.sym} 0 480 0 0 {name=l229 sig_type=std_logic lab=tap0}
-C {lab_pin.sym} -20 450 0 0 {name=l230 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 0 420 0 0 {name=lx1 sig_type=std_logic lab=tap0}
+C {lab_pin.sym} 0 480 0 0 {name=lx2 sig_type=std_logic lab=tap1}
+C {lab_pin.sym} -20 450 0 0 {name=lx3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 100 450 0 0 {name=Rtap1
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 100 420 0 0 {name=l231 sig_type=std_logic lab=tap2}
-C {lab_pin.sym} 100 480 0 0 {name=l232 sig_type=std_logic lab=tap1}
-C {lab_pin.sym} 80 450 0 0 {name=l233 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 100 420 0 0 {name=lx4 sig_type=std_logic lab=tap1}
+C {lab_pin.sym} 100 480 0 0 {name=lx5 sig_type=std_logic lab=tap2}
+C {lab_pin.sym} 80 450 0 0 {name=lx6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 450 0 0 {name=Rtap2
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 200 420 0 0 {name=l234 sig_type=std_logic lab=tap3}
-C {lab_pin.sym} 200 480 0 0 {name=l235 sig_type=std_logic lab=tap2}
-C {lab_pin.sym} 180 450 0 0 {name=l236 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 200 420 0 0 {name=lx7 sig_type=std_logic lab=tap2}
+C {lab_pin.sym} 200 480 0 0 {name=lx8 sig_type=std_logic lab=tap3}
+C {lab_pin.sym} 180 450 0 0 {name=lx9 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 300 450 0 0 {name=Rtap3
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 300 420 0 0 {name=l237 sig_type=std_logic lab=tap4}
-C {lab_pin.sym} 300 480 0 0 {name=l238 sig_type=std_logic lab=tap3}
-C {lab_pin.sym} 280 450 0 0 {name=l239 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 300 420 0 0 {name=lx10 sig_type=std_logic lab=tap3}
+C {lab_pin.sym} 300 480 0 0 {name=lx11 sig_type=std_logic lab=tap4}
+C {lab_pin.sym} 280 450 0 0 {name=lx12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 450 0 0 {name=Rtap4
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 400 420 0 0 {name=l240 sig_type=std_logic lab=tap5}
-C {lab_pin.sym} 400 480 0 0 {name=l241 sig_type=std_logic lab=tap4}
-C {lab_pin.sym} 380 450 0 0 {name=l242 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 400 420 0 0 {name=lx13 sig_type=std_logic lab=tap4}
+C {lab_pin.sym} 400 480 0 0 {name=lx14 sig_type=std_logic lab=tap5}
+C {lab_pin.sym} 380 450 0 0 {name=lx15 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 450 0 0 {name=Rtap5
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 500 420 0 0 {name=l243 sig_type=std_logic lab=tap6}
-C {lab_pin.sym} 500 480 0 0 {name=l244 sig_type=std_logic lab=tap5}
-C {lab_pin.sym} 480 450 0 0 {name=l245 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 500 420 0 0 {name=lx16 sig_type=std_logic lab=tap5}
+C {lab_pin.sym} 500 480 0 0 {name=lx17 sig_type=std_logic lab=tap6}
+C {lab_pin.sym} 480 450 0 0 {name=lx18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 450 0 0 {name=Rtap6
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 600 420 0 0 {name=l246 sig_type=std_logic lab=tap7}
-C {lab_pin.sym} 600 480 0 0 {name=l247 sig_type=std_logic lab=tap6}
-C {lab_pin.sym} 580 450 0 0 {name=l248 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 600 420 0 0 {name=lx19 sig_type=std_logic lab=tap6}
+C {lab_pin.sym} 600 480 0 0 {name=lx20 sig_type=std_logic lab=tap7}
+C {lab_pin.sym} 580 450 0 0 {name=lx21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 450 0 0 {name=Rtap7
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 700 420 0 0 {name=l249 sig_type=std_logic lab=tap8}
-C {lab_pin.sym} 700 480 0 0 {name=l250 sig_type=std_logic lab=tap7}
-C {lab_pin.sym} 680 450 0 0 {name=l251 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 700 420 0 0 {name=lx22 sig_type=std_logic lab=tap7}
+C {lab_pin.sym} 700 480 0 0 {name=lx23 sig_type=std_logic lab=tap8}
+C {lab_pin.sym} 680 450 0 0 {name=lx24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 450 0 0 {name=Rtap8
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 800 420 0 0 {name=l252 sig_type=std_logic lab=tap9}
-C {lab_pin.sym} 800 480 0 0 {name=l253 sig_type=std_logic lab=tap8}
-C {lab_pin.sym} 780 450 0 0 {name=l254 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 800 420 0 0 {name=lx25 sig_type=std_logic lab=tap8}
+C {lab_pin.sym} 800 480 0 0 {name=lx26 sig_type=std_logic lab=tap9}
+C {lab_pin.sym} 780 450 0 0 {name=lx27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 450 0 0 {name=Rtap9
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 900 420 0 0 {name=l255 sig_type=std_logic lab=tap10}
-C {lab_pin.sym} 900 480 0 0 {name=l256 sig_type=std_logic lab=tap9}
-C {lab_pin.sym} 880 450 0 0 {name=l257 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 900 420 0 0 {name=lx28 sig_type=std_logic lab=tap9}
+C {lab_pin.sym} 900 480 0 0 {name=lx29 sig_type=std_logic lab=tap10}
+C {lab_pin.sym} 880 450 0 0 {name=lx30 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 450 0 0 {name=Rtap10
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1000 420 0 0 {name=l258 sig_type=std_logic lab=tap11}
-C {lab_pin.sym} 1000 480 0 0 {name=l259 sig_type=std_logic lab=tap10}
-C {lab_pin.sym} 980 450 0 0 {name=l260 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 1000 420 0 0 {name=lx31 sig_type=std_logic lab=tap10}
+C {lab_pin.sym} 1000 480 0 0 {name=lx32 sig_type=std_logic lab=tap11}
+C {lab_pin.sym} 980 450 0 0 {name=lx33 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1100 450 0 0 {name=Rtap11
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1100 420 0 0 {name=l261 sig_type=std_logic lab=tap12}
-C {lab_pin.sym} 1100 480 0 0 {name=l262 sig_type=std_logic lab=tap11}
-C {lab_pin.sym} 1080 450 0 0 {name=l263 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 1100 420 0 0 {name=lx34 sig_type=std_logic lab=tap11}
+C {lab_pin.sym} 1100 480 0 0 {name=lx35 sig_type=std_logic lab=tap12}
+C {lab_pin.sym} 1080 450 0 0 {name=lx36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 450 0 0 {name=Rtap12
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1200 420 0 0 {name=l264 sig_type=std_logic lab=tap13}
-C {lab_pin.sym} 1200 480 0 0 {name=l265 sig_type=std_logic lab=tap12}
-C {lab_pin.sym} 1180 450 0 0 {name=l266 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 1200 420 0 0 {name=lx37 sig_type=std_logic lab=tap12}
+C {lab_pin.sym} 1200 480 0 0 {name=lx38 sig_type=std_logic lab=tap13}
+C {lab_pin.sym} 1180 450 0 0 {name=lx39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1300 450 0 0 {name=Rtap13
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1300 420 0 0 {name=l267 sig_type=std_logic lab=tap14}
-C {lab_pin.sym} 1300 480 0 0 {name=l268 sig_type=std_logic lab=tap13}
-C {lab_pin.sym} 1280 450 0 0 {name=l269 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 1300 420 0 0 {name=lx40 sig_type=std_logic lab=tap13}
+C {lab_pin.sym} 1300 480 0 0 {name=lx41 sig_type=std_logic lab=tap14}
+C {lab_pin.sym} 1280 450 0 0 {name=lx42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1400 450 0 0 {name=Rtap14
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1400 420 0 0 {name=l270 sig_type=std_logic lab=tap15}
-C {lab_pin.sym} 1400 480 0 0 {name=l271 sig_type=std_logic lab=tap14}
-C {lab_pin.sym} 1380 450 0 0 {name=l272 sig_type=std_logic lab=vss}
+mult=16}
+C {lab_pin.sym} 1400 420 0 0 {name=lx43 sig_type=std_logic lab=tap14}
+C {lab_pin.sym} 1400 480 0 0 {name=lx44 sig_type=std_logic lab=tap15}
+C {lab_pin.sym} 1380 450 0 0 {name=lx45 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1500 450 0 0 {name=Rtap15
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1500 420 0 0 {name=l273 sig_type=std_logic lab=tap16}
-C {lab_pin.sym} 1500 480 0 0 {name=l274 sig_type=std_logic lab=tap15}
-C {lab_pin.sym} 1480 450 0 0 {name=l275 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 610 0 0 {name=Rtap16
+mult=16}
+C {lab_pin.sym} 1500 420 0 0 {name=lx46 sig_type=std_logic lab=tap15}
+C {lab_pin.sym} 1500 480 0 0 {name=lx47 sig_type=std_logic lab=tap16}
+C {lab_pin.sym} 1480 450 0 0 {name=lx48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 450 0 0 {name=Rtap16
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 0 580 0 0 {name=l276 sig_type=std_logic lab=tap17}
-C {lab_pin.sym} 0 640 0 0 {name=l277 sig_type=std_logic lab=tap16}
-C {lab_pin.sym} -20 610 0 0 {name=l278 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 610 0 0 {name=Rtap17
+mult=16}
+C {lab_pin.sym} 1600 420 0 0 {name=lx49 sig_type=std_logic lab=tap16}
+C {lab_pin.sym} 1600 480 0 0 {name=lx50 sig_type=std_logic lab=tap17}
+C {lab_pin.sym} 1580 450 0 0 {name=lx51 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1700 450 0 0 {name=Rtap17
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 100 580 0 0 {name=l279 sig_type=std_logic lab=tap18}
-C {lab_pin.sym} 100 640 0 0 {name=l280 sig_type=std_logic lab=tap17}
-C {lab_pin.sym} 80 610 0 0 {name=l281 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 610 0 0 {name=Rtap18
+mult=16}
+C {lab_pin.sym} 1700 420 0 0 {name=lx52 sig_type=std_logic lab=tap17}
+C {lab_pin.sym} 1700 480 0 0 {name=lx53 sig_type=std_logic lab=tap18}
+C {lab_pin.sym} 1680 450 0 0 {name=lx54 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 450 0 0 {name=Rtap18
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 200 580 0 0 {name=l282 sig_type=std_logic lab=tap19}
-C {lab_pin.sym} 200 640 0 0 {name=l283 sig_type=std_logic lab=tap18}
-C {lab_pin.sym} 180 610 0 0 {name=l284 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 610 0 0 {name=Rtap19
+mult=16}
+C {lab_pin.sym} 1800 420 0 0 {name=lx55 sig_type=std_logic lab=tap18}
+C {lab_pin.sym} 1800 480 0 0 {name=lx56 sig_type=std_logic lab=tap19}
+C {lab_pin.sym} 1780 450 0 0 {name=lx57 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1900 450 0 0 {name=Rtap19
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 300 580 0 0 {name=l285 sig_type=std_logic lab=tap20}
-C {lab_pin.sym} 300 640 0 0 {name=l286 sig_type=std_logic lab=tap19}
-C {lab_pin.sym} 280 610 0 0 {name=l287 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 610 0 0 {name=Rtap20
+mult=16}
+C {lab_pin.sym} 1900 420 0 0 {name=lx58 sig_type=std_logic lab=tap19}
+C {lab_pin.sym} 1900 480 0 0 {name=lx59 sig_type=std_logic lab=tap20}
+C {lab_pin.sym} 1880 450 0 0 {name=lx60 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2000 450 0 0 {name=Rtap20
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 400 580 0 0 {name=l288 sig_type=std_logic lab=tap21}
-C {lab_pin.sym} 400 640 0 0 {name=l289 sig_type=std_logic lab=tap20}
-C {lab_pin.sym} 380 610 0 0 {name=l290 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 610 0 0 {name=Rtap21
+mult=16}
+C {lab_pin.sym} 2000 420 0 0 {name=lx61 sig_type=std_logic lab=tap20}
+C {lab_pin.sym} 2000 480 0 0 {name=lx62 sig_type=std_logic lab=tap21}
+C {lab_pin.sym} 1980 450 0 0 {name=lx63 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 450 0 0 {name=Rtap21
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 500 580 0 0 {name=l291 sig_type=std_logic lab=tap22}
-C {lab_pin.sym} 500 640 0 0 {name=l292 sig_type=std_logic lab=tap21}
-C {lab_pin.sym} 480 610 0 0 {name=l293 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 610 0 0 {name=Rtap22
+mult=16}
+C {lab_pin.sym} 2100 420 0 0 {name=lx64 sig_type=std_logic lab=tap21}
+C {lab_pin.sym} 2100 480 0 0 {name=lx65 sig_type=std_logic lab=tap22}
+C {lab_pin.sym} 2080 450 0 0 {name=lx66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 450 0 0 {name=Rtap22
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 600 580 0 0 {name=l294 sig_type=std_logic lab=tap23}
-C {lab_pin.sym} 600 640 0 0 {name=l295 sig_type=std_logic lab=tap22}
-C {lab_pin.sym} 580 610 0 0 {name=l296 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 610 0 0 {name=Rtap23
+mult=16}
+C {lab_pin.sym} 2200 420 0 0 {name=lx67 sig_type=std_logic lab=tap22}
+C {lab_pin.sym} 2200 480 0 0 {name=lx68 sig_type=std_logic lab=tap23}
+C {lab_pin.sym} 2180 450 0 0 {name=lx69 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2300 450 0 0 {name=Rtap23
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 700 580 0 0 {name=l297 sig_type=std_logic lab=tap24}
-C {lab_pin.sym} 700 640 0 0 {name=l298 sig_type=std_logic lab=tap23}
-C {lab_pin.sym} 680 610 0 0 {name=l299 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 610 0 0 {name=Rtap24
+mult=16}
+C {lab_pin.sym} 2300 420 0 0 {name=lx70 sig_type=std_logic lab=tap23}
+C {lab_pin.sym} 2300 480 0 0 {name=lx71 sig_type=std_logic lab=tap24}
+C {lab_pin.sym} 2280 450 0 0 {name=lx72 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 450 0 0 {name=Rtap24
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 800 580 0 0 {name=l300 sig_type=std_logic lab=tap25}
-C {lab_pin.sym} 800 640 0 0 {name=l301 sig_type=std_logic lab=tap24}
-C {lab_pin.sym} 780 610 0 0 {name=l302 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 610 0 0 {name=Rtap25
+mult=16}
+C {lab_pin.sym} 2400 420 0 0 {name=lx73 sig_type=std_logic lab=tap24}
+C {lab_pin.sym} 2400 480 0 0 {name=lx74 sig_type=std_logic lab=tap25}
+C {lab_pin.sym} 2380 450 0 0 {name=lx75 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2500 450 0 0 {name=Rtap25
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 900 580 0 0 {name=l303 sig_type=std_logic lab=tap26}
-C {lab_pin.sym} 900 640 0 0 {name=l304 sig_type=std_logic lab=tap25}
-C {lab_pin.sym} 880 610 0 0 {name=l305 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 610 0 0 {name=Rtap26
+mult=16}
+C {lab_pin.sym} 2500 420 0 0 {name=lx76 sig_type=std_logic lab=tap25}
+C {lab_pin.sym} 2500 480 0 0 {name=lx77 sig_type=std_logic lab=tap26}
+C {lab_pin.sym} 2480 450 0 0 {name=lx78 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2600 450 0 0 {name=Rtap26
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1000 580 0 0 {name=l306 sig_type=std_logic lab=tap27}
-C {lab_pin.sym} 1000 640 0 0 {name=l307 sig_type=std_logic lab=tap26}
-C {lab_pin.sym} 980 610 0 0 {name=l308 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 610 0 0 {name=Rtap27
+mult=16}
+C {lab_pin.sym} 2600 420 0 0 {name=lx79 sig_type=std_logic lab=tap26}
+C {lab_pin.sym} 2600 480 0 0 {name=lx80 sig_type=std_logic lab=tap27}
+C {lab_pin.sym} 2580 450 0 0 {name=lx81 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2700 450 0 0 {name=Rtap27
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1100 580 0 0 {name=l309 sig_type=std_logic lab=tap28}
-C {lab_pin.sym} 1100 640 0 0 {name=l310 sig_type=std_logic lab=tap27}
-C {lab_pin.sym} 1080 610 0 0 {name=l311 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 610 0 0 {name=Rtap28
+mult=16}
+C {lab_pin.sym} 2700 420 0 0 {name=lx82 sig_type=std_logic lab=tap27}
+C {lab_pin.sym} 2700 480 0 0 {name=lx83 sig_type=std_logic lab=tap28}
+C {lab_pin.sym} 2680 450 0 0 {name=lx84 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2800 450 0 0 {name=Rtap28
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1200 580 0 0 {name=l312 sig_type=std_logic lab=tap29}
-C {lab_pin.sym} 1200 640 0 0 {name=l313 sig_type=std_logic lab=tap28}
-C {lab_pin.sym} 1180 610 0 0 {name=l314 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 610 0 0 {name=Rtap29
+mult=16}
+C {lab_pin.sym} 2800 420 0 0 {name=lx85 sig_type=std_logic lab=tap28}
+C {lab_pin.sym} 2800 480 0 0 {name=lx86 sig_type=std_logic lab=tap29}
+C {lab_pin.sym} 2780 450 0 0 {name=lx87 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2900 450 0 0 {name=Rtap29
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1300 580 0 0 {name=l315 sig_type=std_logic lab=tap30}
-C {lab_pin.sym} 1300 640 0 0 {name=l316 sig_type=std_logic lab=tap29}
-C {lab_pin.sym} 1280 610 0 0 {name=l317 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 610 0 0 {name=Rtap30
+mult=16}
+C {lab_pin.sym} 2900 420 0 0 {name=lx88 sig_type=std_logic lab=tap29}
+C {lab_pin.sym} 2900 480 0 0 {name=lx89 sig_type=std_logic lab=tap30}
+C {lab_pin.sym} 2880 450 0 0 {name=lx90 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3000 450 0 0 {name=Rtap30
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1400 580 0 0 {name=l318 sig_type=std_logic lab=tap31}
-C {lab_pin.sym} 1400 640 0 0 {name=l319 sig_type=std_logic lab=tap30}
-C {lab_pin.sym} 1380 610 0 0 {name=l320 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 610 0 0 {name=Rtap31
+mult=16}
+C {lab_pin.sym} 3000 420 0 0 {name=lx91 sig_type=std_logic lab=tap30}
+C {lab_pin.sym} 3000 480 0 0 {name=lx92 sig_type=std_logic lab=tap31}
+C {lab_pin.sym} 2980 450 0 0 {name=lx93 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3100 450 0 0 {name=Rtap31
 W=0.69
 L=7.2
 model=res_high_po
 spiceprefix=X
-mult=8}
-C {lab_pin.sym} 1500 580 0 0 {name=l321 sig_type=std_logic lab=rtop}
-C {lab_pin.sym} 1500 640 0 0 {name=l322 sig_type=std_logic lab=tap31}
-C {lab_pin.sym} 1480 610 0 0 {name=l323 sig_type=std_logic lab=vss}
-T {32 segments, tap k = (24+k)/32 * V_L} 0 380 0 0 0.25 0.25 {}
+mult=16}
+C {lab_pin.sym} 3100 420 0 0 {name=lx94 sig_type=std_logic lab=tap31}
+C {lab_pin.sym} 3100 480 0 0 {name=lx95 sig_type=std_logic lab=rtop}
+C {lab_pin.sym} 3080 450 0 0 {name=lx96 sig_type=std_logic lab=vss}
+T {32 steps, tap k = (52+k)/64 * V_L} 0 380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=Rbase0
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 0 770 0 0 {name=lx97 sig_type=std_logic lab=tap0}
+C {lab_pin.sym} 0 830 0 0 {name=lx98 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} -20 800 0 0 {name=lx99 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 100 800 0 0 {name=Rbase1
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 100 770 0 0 {name=lx100 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 100 830 0 0 {name=lx101 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 80 800 0 0 {name=lx102 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 800 0 0 {name=Rbase2
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 200 770 0 0 {name=lx103 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 200 830 0 0 {name=lx104 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 180 800 0 0 {name=lx105 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 800 0 0 {name=Rbase3
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 300 770 0 0 {name=lx106 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 300 830 0 0 {name=lx107 sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 280 800 0 0 {name=lx108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=Rbase4
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 400 770 0 0 {name=lx109 sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 400 830 0 0 {name=lx110 sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 380 800 0 0 {name=lx111 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 500 800 0 0 {name=Rbase5
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 500 770 0 0 {name=lx112 sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 500 830 0 0 {name=lx113 sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 480 800 0 0 {name=lx114 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=Rbase6
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 600 770 0 0 {name=lx115 sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 600 830 0 0 {name=lx116 sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 580 800 0 0 {name=lx117 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=Rbase7
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 700 770 0 0 {name=lx118 sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 700 830 0 0 {name=lx119 sig_type=std_logic lab=rb8}
+C {lab_pin.sym} 680 800 0 0 {name=lx120 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=Rbase8
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 800 770 0 0 {name=lx121 sig_type=std_logic lab=rb8}
+C {lab_pin.sym} 800 830 0 0 {name=lx122 sig_type=std_logic lab=rb9}
+C {lab_pin.sym} 780 800 0 0 {name=lx123 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=Rbase9
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 900 770 0 0 {name=lx124 sig_type=std_logic lab=rb9}
+C {lab_pin.sym} 900 830 0 0 {name=lx125 sig_type=std_logic lab=rb10}
+C {lab_pin.sym} 880 800 0 0 {name=lx126 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=Rbase10
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 1000 770 0 0 {name=lx127 sig_type=std_logic lab=rb10}
+C {lab_pin.sym} 1000 830 0 0 {name=lx128 sig_type=std_logic lab=rb11}
+C {lab_pin.sym} 980 800 0 0 {name=lx129 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 800 0 0 {name=Rbase11
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 1100 770 0 0 {name=lx130 sig_type=std_logic lab=rb11}
+C {lab_pin.sym} 1100 830 0 0 {name=lx131 sig_type=std_logic lab=rb12}
+C {lab_pin.sym} 1080 800 0 0 {name=lx132 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 800 0 0 {name=Rbase12
+W=0.69
+L=7.2
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 1200 770 0 0 {name=lx133 sig_type=std_logic lab=rb12}
+C {lab_pin.sym} 1200 830 0 0 {name=lx134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 800 0 0 {name=lx135 sig_type=std_logic lab=vss}
+T {13 segments of 4 units, 52 steps under tap0, so no signal sits at tap12} 0 720 0 0 0.25 0.25 {}
+T {Power-down and start at enable} 0 1100 0 0 0.4 0.4 {}
+C {sky130_stdcells/inv_1.sym} 0 1250 0 0 {name=xen_inv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 1250 0 0 {name=lx136 sig_type=std_logic lab=en}
+C {lab_pin.sym} 40 1250 0 1 {name=lx137 sig_type=std_logic lab=enb}
+T {local enable inverter} -60 1295 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1250 0 0 {name=Mheader
+W=20
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1280 0 1 {name=lx138 sig_type=std_logic lab=vdd_load}
+C {lab_pin.sym} 380 1250 0 0 {name=lx139 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 420 1220 0 1 {name=lx140 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1250 0 1 {name=lx141 sig_type=std_logic lab=vdd}
+T {cuts the mirrors off while en is low, 2.4 to 3.7 mV drop} 340 1295 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1250 0 0 {name=Mpark_sig
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1220 0 1 {name=lx142 sig_type=std_logic lab=d_sig}
+C {lab_pin.sym} 780 1250 0 0 {name=lx143 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 820 1280 0 1 {name=lx144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1250 0 1 {name=lx145 sig_type=std_logic lab=vss}
+T {parks d_sig at vss while en is low} 740 1295 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1250 0 0 {name=Mpark_rep
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1220 0 1 {name=lx146 sig_type=std_logic lab=d_rep}
+C {lab_pin.sym} 1180 1250 0 0 {name=lx147 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1220 1280 0 1 {name=lx148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1250 0 1 {name=lx149 sig_type=std_logic lab=vss}
+T {parks d_rep at vss, the diode pulls it up at enable} 1140 1295 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1550 0 0 {name=Rtimer
+W=0.35
+L=2700
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 1520 0 0 {name=lx150 sig_type=std_logic lab=en}
+C {lab_pin.sym} 0 1580 0 0 {name=lx151 sig_type=std_logic lab=timer}
+C {lab_pin.sym} -20 1550 0 0 {name=lx152 sig_type=std_logic lab=vss}
+T {2.9 MOhm into 1 pF, preset ends 1.37 to 1.84 us after enable} -60 1595 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1550 0 0 {name=Ctimer model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 1520 0 0 {name=lx153 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 400 1580 0 0 {name=lx154 sig_type=std_logic lab=vss}
+T {1 pF timing capacitor} 340 1595 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 800 1550 0 0 {name=xstart VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 1550 0 0 {name=lx155 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 840 1550 0 1 {name=lx156 sig_type=std_logic lab=start}
+T {high until the timer crosses} 740 1595 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 1200 1550 0 0 {name=xstart_inv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1160 1550 0 0 {name=lx157 sig_type=std_logic lab=start}
+C {lab_pin.sym} 1240 1550 0 1 {name=lx158 sig_type=std_logic lab=start_b}
+T {TG drive} 1140 1595 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1550 0 0 {name=Mpre_n
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1520 0 1 {name=lx159 sig_type=std_logic lab=vl}
+C {lab_pin.sym} 1580 1550 0 0 {name=lx160 sig_type=std_logic lab=start}
+C {lab_pin.sym} 1620 1580 0 1 {name=lx161 sig_type=std_logic lab=tap12}
+C {lab_pin.sym} 1620 1550 0 1 {name=lx162 sig_type=std_logic lab=vss}
+T {ties vl to tap12, the no-signal level} 1540 1595 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1550 0 0 {name=Mpre_p
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 1580 0 1 {name=lx163 sig_type=std_logic lab=tap12}
+C {lab_pin.sym} 1980 1550 0 0 {name=lx164 sig_type=std_logic lab=start_b}
+C {lab_pin.sym} 2020 1520 0 1 {name=lx165 sig_type=std_logic lab=vl}
+C {lab_pin.sym} 2020 1550 0 1 {name=lx166 sig_type=std_logic lab=vdd}
+T {TG with Mpre_n, 2 kOhm at 0.13 V} 1940 1595 0 0 0.25 0.25 {}
+C {capa.sym} 2400 1250 0 0 {name=Cwire_vdd_load
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {lab_pin.sym} 2400 1220 0 0 {name=lx167 sig_type=std_logic lab=vdd_load}
+C {lab_pin.sym} 2400 1280 0 0 {name=lx168 sig_type=std_logic lab=vss}
