@@ -16,11 +16,19 @@ xload d_sig d_rep vdet_unused
 + en vdd vss wakdet_det_load
 xpin_unused vdet_unused vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
-* code 16 puts the DAC output near 0.2 V, from a tap of about 27 kOhm
+* code 16 is the no-signal level plus margin 4, a tap of about 17 kOhm
 xcode vss vss vdd vdd code_hi code_lo sky130_fd_sc_hd__conb_1
 xdac tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + code_lo code_lo code_lo code_lo code_hi inn vdd vss wakdet_dac5
+
+* a second DAC moves 15 steps, from code 31 to 16, in the settling run
+.param t_move=1
+vmove move_src 0 pwl(0 {vdd} {t_move} {vdd} {t_move+1n} 0)
+xmove move_src vss vss vdd vdd move sky130_fd_sc_hd__buf_2
+xdac_move tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ move move move move code_hi inn_move vdd vss wakdet_dac5
 
 * 10 MHz clock, evaluation in the second half of each period
 vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
@@ -53,7 +61,7 @@ xdut inp inn clk cmp vddc vss wakdet_comp
 xnext cmp vss vss vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
 
 .control
-save v(inn) v(inp) v(quiet) v(cmp) v(vdd) i(vsupc) v(tap16) v(tap17)
+save v(inn) v(inp) v(quiet) v(cmp) v(vdd) i(vsupc) v(tap16) v(tap17) v(inn_move)
 
 echo "finding the DAC output level and step"
 op
@@ -165,5 +173,19 @@ print errors_plus_one errors_minus_one errors_plus_third errors_minus_third erro
 print judged errors
 print judged_fewest inp_high_v disturb_step kick_inp_mv kick_inn_mv current_ua
 print dec_plus dec_minus dec_high held kickback_mv
+
+* Run the 15-step move after the decisions, so that its kick on the shared taps
+* cannot reach a judged decision.
+echo "moving the second DAC 15 steps, code 31 to 16, at 0.5 us"
+alterparam t_move=0.5u
+reset
+tran 0.5n 2u
+let dac_final = v(inn_move)[length(time) - 1]
+let move_step = $step_size
+let outside = abs(v(inn_move) - dac_final) gt 0.25*move_step
+let after = time ge 0.5u
+let dac_settle_ns = (vecmax(time*outside*after) - 0.5u)*1e9
+let dac_error_step = (dac_final - $inn_level)/move_step
+print dac_settle_ns dac_error_step
 .endc
 .end
