@@ -210,8 +210,8 @@ C {lab_pin.sym} 1620 130 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 100 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {2 units of MN1, outsinks MPU once the core runs} 1540 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 100 0 0 {name=MS
-W=1
-L=0.5
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -304,17 +304,17 @@ T {Start-up kick and vgb boost at enable} 0 500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 650 0 0 {name=Ckick model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 620 0 0 {name=lb1 sig_type=std_logic lab=en}
 C {lab_pin.sym} 0 680 0 0 {name=lb2 sig_type=std_logic lab=sx}
-T {0.2 pF, lifts sx to 0.9 V at enable, core up in 0.2 us} -60 695 0 0 0.25 0.25 {}
+T {0.2 pF, lifts sx to 0.9 V at enable, core up in 0.3 us} -60 695 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 650 0 0 {name=Rtimer
 W=0.35
-L=500
+L=300
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 620 0 0 {name=lb3 sig_type=std_logic lab=en}
 C {lab_pin.sym} 400 680 0 0 {name=lb4 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 380 650 0 0 {name=lb5 sig_type=std_logic lab=vss}
-T {0.5 MOhm into 1 pF, boost ends 0.25 to 0.35 us after enable} 340 695 0 0 0.25 0.25 {}
+T {0.32 MOhm into 1 pF, boost ends 0.15 to 0.22 us after enable} 340 695 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 650 0 0 {name=Ctimer model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 620 0 0 {name=lb6 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 800 680 0 0 {name=lb7 sig_type=std_logic lab=vss}
@@ -341,9 +341,9 @@ C {lab_pin.sym} 1620 680 0 1 {name=lb10 sig_type=std_logic lab=boost_src}
 C {lab_pin.sym} 1580 650 0 0 {name=lb11 sig_type=std_logic lab=boost_off}
 C {lab_pin.sym} 1620 620 0 1 {name=lb12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 650 0 1 {name=lb13 sig_type=std_logic lab=vdd}
-T {source switch, off once the boost ends} 1540 695 0 0 0.25 0.25 {}
+T {source switch, the floating source stacks the two off devices} 1540 695 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 650 0 0 {name=MPBOOST
-W=6
+W=10
 L=0.5
 nf=1
 mult=1
@@ -360,4 +360,4 @@ C {lab_pin.sym} 2020 680 0 1 {name=lb14 sig_type=std_logic lab=ibias_rect}
 C {lab_pin.sym} 1980 650 0 0 {name=lb15 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2020 620 0 1 {name=lb16 sig_type=std_logic lab=boost_src}
 C {lab_pin.sym} 2020 650 0 1 {name=lb17 sig_type=std_logic lab=vdd}
-T {W/L 12 against 8 units of W/L 1, over twice ibias_rect into vgb} 1940 695 0 0 0.25 0.25 {}
+T {W/L 20, adds 2.3 to 3.1 times ibias_rect while on} 1940 695 0 0 0.25 0.25 {}
