@@ -154,3 +154,148 @@ vdet drifts after enable in mismatch samples
    of peak-to-peak ripple. The ripple measurement now removes a fitted line and
    prints the slope as drift_mv_per_us. The drift itself is not fixed in the
    first cut.
+
+Bias start-up and threshold string
+----------------------------------
+
+At enable the reference starts from a kick on its start-up node, and for its
+first 0.15 to 0.22 us a boost mirror adds 2.3 to 3.1 times ibias_rect to vgb.
+An RC of res_high_po and cap_mim_m3_1 and a sky130_fd_sc_hd__buf_1 end the
+boost. The detector load parks both fold mirrors at vss behind a PMOS header
+while en is low. A second RC holds vl on tap12, the no-signal level, until
+1.37 to 1.84 us after enable, so the R_L*C_F pole starts near its final
+value.
+
+The string carries 8 times the replica current through steps of 16 R_u in
+parallel, so a step is V_L/64. The base under tap0 is 13 segments of 4 units
+(52 steps), which puts the no-signal level at tap12. Tap k sits at
+(52 + k)/64 of V_L, between 12.7 and 20.2 kOhm with R_u at 3.9 kOhm, and
+code 16 is the no-signal level plus margin 4.
+
+Reference started 0.5 us late at ss_cold
+   The weak pull-up took 0.5 us to lift sx, and the injector then pulled pg
+   into ng, which rose with it, so it had almost no gate drive. A 0.2 pF
+   capacitor from en now lifts sx to about 0.9 V at the edge, and the
+   injector is an nfet_01v8_lvt that pulls pg to vss. A 1/0.5 injector
+   pulled pg to vss so hard that vgb overshot by 126 mV at ff_hot, so it is
+   0.42/1. The core settles within 0.38 us at ss_cold.
+
+Boost mirror slowed the reference
+   Sixteen of the 2/2 mirror units added 64 um2 of gate to pg. The boost
+   device is a single 10/0.5 PMOS, because its ratio need not be exact. A
+   6/0.5 device gave only 1.6 times ibias_rect at ss_cold.
+
+Boost held for a microsecond overdrove the replica
+   A boost of 0.9 to 1.2 us held vgb 60 mV high at ff_hot, so the replica and
+   the string carried 3.3 times their final current, and d_rep still had to
+   recover after the boost ended. Once the kick starts the core, vgb reaches
+   its level within 0.2 us, so the boost now ends at 0.15 to 0.22 us.
+
+d_rep parked at vdd
+   A pull-up held the mirror gates at vdd while en was low, and 4*I_B then
+   had to pull them down by 0.8 V. Both mirror gates are now pulled to vss,
+   and a 20/0.15 header cuts the mirror sources off (2.4 to 3.7 mV drop when
+   on). At enable each diode pulls its own gate up within 0.1 us.
+
+vl preset released on a disturbed tap
+   Released 1.0 us after enable, vl copied tap12 while the boost still held
+   the string 3 times high, and R_L*C_F then needed several microseconds. The
+   preset now ends after d_rep has settled. It cannot end both after tap12
+   settles at ff_hot (1.6 us) and before precharge falls at ss_cold (1.9 us),
+   because the RC spreads by 1.35 between those corners. A preset that ends
+   2.2 us after enable at ss_cold held vl on tap12 while precharge fell and
+   moved rtop out of its band.
+
+Rectifier gates released after the gain stage
+   Releasing the rectifier gates 0.2 to 0.8 us after precharge, from a local
+   RC, kept the gain-output step off the gates, but the step then reached vgb
+   through all four C_c at once and moved the replica and the string. vl
+   settled later at ff_hot (2.75 us against 1.98 us), so the gates still
+   release with precharge.
+
+Start-up bench read integration residue
+   Once the reference settles the time steps grow to microseconds, and the
+   current through the ammeter on vgb drifted by up to 30% at a constant vgb,
+   depending on the step. The enabled copy is now judged on vgb.
+
+vl misses the 1% band after precharge falls
+   This is not fixed. When precharge falls the gain outputs step by +3.8 mV
+   (tt) and +3.0 mV (ss_cold), which moves the rectifier gates by 2.3 and
+   1.3 mV. The 1% band of vl is only 0.3 to 0.5 mV of gate voltage, so vl
+   leaves it and returns after 4.4 us (tt) and 5.0 us (ss_cold). Just before
+   the release vl was 0.84 mV (tt), 0.06 mV (ss_cold) and 2.43 mV (ff_hot)
+   above its final value, against bands of 1.76, 1.30 and 2.33 mV. At ff_hot
+   the gain outputs step by only +0.5 mV and the gates move by -0.2 mV,
+   which brings vl back into its band by 1.92 us.
+
+The figures below come from the schematic. Settling is read from bias.txt of
+``signoff sim signoff/wakdet.toml bias --corner CORNER`` against the last
+sample of the 16 us record. The slope over the last microsecond of every node
+was under a tenth of its band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Reference core (pg, ng, nr), ibias_cm, us
+     - 0.29
+     - 0.38
+     - 0.24
+   * - vbn, vbp, us
+     - 0.40
+     - 0.90
+     - 1.90
+   * - vgb, us
+     - 0.45
+     - 0.84
+     - 1.91
+   * - d_rep, us
+     - 0.79
+     - 1.05
+     - 0.77
+   * - rtop, us
+     - 1.90
+     - 1.53
+     - 1.90
+   * - Rectifier gates and gain outputs, us
+     - 1.91
+     - 1.93
+     - 1.92
+   * - d_sig, us
+     - 0.53
+     - 2.03
+     - 1.92
+   * - vl, us
+     - 4.40
+     - 5.05
+     - 1.92
+   * - DAC step (V_L/64), mV
+     - 2.76
+     - 2.03
+     - 3.63
+   * - vdet minus tap12, no tone, mV
+     - -0.11
+     - -0.22
+     - +0.30
+   * - DAC output after a 15-step move, to a quarter step, ns
+     - 164
+     - 200
+     - 134
+   * - PTAT current after the supply ramp, uA
+     - 1.54
+     - 1.10
+     - 2.17
+   * - vdet rise from 5 to 50 mV, mV
+     - 317
+     - 447
+     - 221
+
+The comparator's bias (pbias) does not move at enable. The DAC step and move
+come from ``signoff sim signoff/wakdet.toml comp``, which also met
+comp_plus_step, comp_minus_step, comp_high_input and comp_hold at all three
+corners. vdet minus tap12 takes vdet with no tone from the sweep bench and
+tap12 from the bias bench, and the rise also comes from the sweep bench. The
+PTAT current comes from the startup bench.
