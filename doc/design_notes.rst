@@ -159,7 +159,7 @@ Bias start-up and threshold string
 ----------------------------------
 
 At enable the reference starts from a kick on its start-up node, and for its
-first 0.15 to 0.22 us a boost mirror adds 2.3 to 3.1 times ibias_rect to vgb.
+first 0.15 to 0.22 us a boost mirror adds 2.2 to 3.1 times ibias_rect to vgb.
 An RC of res_high_po and cap_mim_m3_1 and a sky130_fd_sc_hd__buf_1 end the
 boost. The detector load parks both fold mirrors at vss behind a PMOS header
 while en is low. A second RC holds vl on tap12, the no-signal level, until
@@ -182,8 +182,9 @@ Reference started 0.5 us late at ss_cold
 
 Boost mirror slowed the reference
    Sixteen of the 2/2 mirror units added 64 um2 of gate to pg. The boost
-   device is a single 10/0.5 PMOS, because its ratio need not be exact. A
-   6/0.5 device gave only 1.6 times ibias_rect at ss_cold.
+   device is a single 10/0.5 PMOS, because its ratio need not be exact. Held
+   on in a copy of the startup deck it added 2.2 (ss_cold) to 3.1 (ff_hot)
+   times ibias_rect, where a 6/0.5 device gave only 1.6 at ss_cold.
 
 Boost held for a microsecond overdrove the replica
    A boost of 0.9 to 1.2 us held vgb 60 mV high at ff_hot, so the replica and

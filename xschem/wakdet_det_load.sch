@@ -1082,7 +1082,7 @@ C {lab_pin.sym} 2020 1580 0 1 {name=lx163 sig_type=std_logic lab=tap12}
 C {lab_pin.sym} 1980 1550 0 0 {name=lx164 sig_type=std_logic lab=start_b}
 C {lab_pin.sym} 2020 1520 0 1 {name=lx165 sig_type=std_logic lab=vl}
 C {lab_pin.sym} 2020 1550 0 1 {name=lx166 sig_type=std_logic lab=vdd}
-T {TG with Mpre_n, 2 kOhm at 0.13 V} 1940 1595 0 0 0.25 0.25 {}
+T {TG with Mpre_n, well under the 16 kOhm tap} 1940 1595 0 0 0.25 0.25 {}
 C {capa.sym} 2400 1250 0 0 {name=Cwire_vdd_load
 m=1
 value=10f

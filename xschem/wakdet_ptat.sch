@@ -360,4 +360,4 @@ C {lab_pin.sym} 2020 680 0 1 {name=lb14 sig_type=std_logic lab=ibias_rect}
 C {lab_pin.sym} 1980 650 0 0 {name=lb15 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2020 620 0 1 {name=lb16 sig_type=std_logic lab=boost_src}
 C {lab_pin.sym} 2020 650 0 1 {name=lb17 sig_type=std_logic lab=vdd}
-T {W/L 20, adds 2.3 to 3.1 times ibias_rect while on} 1940 695 0 0 0.25 0.25 {}
+T {W/L 20, adds 2.2 to 3.1 times ibias_rect while on} 1940 695 0 0 0.25 0.25 {}
