@@ -229,6 +229,15 @@ vl misses the 1% band after precharge falls
    the gain outputs step by only +0.5 mV and the gates move by -0.2 mV,
    which brings vl back into its band by 1.92 us.
 
+Ripple samples at 20 mV read up to 7.8%
+   This is not fixed. With the load now settled at enable, the gain-stage
+   drift after precharge shows in the ripple samples as a bump of up to
+   60 mV on vdet that is still decaying when the tone starts at 10 us. At
+   20 mV the step then reads as little as 3.6 mV (ff_hot) and 8.9 mV (tt),
+   and the ripple as 7.8% and 3.4%. In the first cut vdet was still rising
+   from zero at 10 us, which read the step high (34 to 44 mV at ff_hot)
+   instead. Both come from the drift, which the load does not set.
+
 The figures below come from the schematic. Settling is read from bias.txt of
 ``signoff sim signoff/wakdet.toml bias --corner CORNER`` against the last
 sample of the 16 us record. The slope over the last microsecond of every node
