@@ -11,8 +11,8 @@ C {iopin.sym} -900 -480 0 0 {name=p3 lab=ibias}
 C {ipin.sym} -900 -440 0 0 {name=p4 lab=en}
 C {iopin.sym} -900 -400 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -900 -360 0 0 {name=p6 lab=vss}
-T {vbn copies ibias at 13x into the gain NMOS through a 3x booster, so vbn can charge the eight} -900 -250 0 0 0.25 0.25 {}
-T {coupling capacitors during precharge. The replica half and the error amplifier form a two-stage loop} -900 -220 0 0 0.25 0.25 {}
+T {The booster mirrors ibias at 3x into Mvbn, whose gate is frep. frep divides vbn and rep as each gain half divides vbn and its output,} -900 -250 0 0 0.25 0.25 {}
+T {so frep is the gain NMOS gate bias and vbn sits below it. The replica half and the error amplifier form a two-stage loop} -900 -220 0 0 0.25 0.25 {}
 T {with Miller compensation from vbpi to rep. Riso keeps the precharge load on vbp out of that loop.} -900 -190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 350 0 0 {name=Men_inv_p
 W=0.84
@@ -141,10 +141,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 320 70 0 1 {name=l25 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 280 100 0 0 {name=l26 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 280 100 0 0 {name=l26 sig_type=std_logic lab=frep}
 C {lab_pin.sym} 320 130 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {vbn diode, one gain NMOS unit at 4.8 uA} 260 145 0 0 0.2 0.2 {}
+T {one gain NMOS unit at 4.8 uA, gate on frep, so frep is the gain NMOS gate bias} 260 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=Mrep_p
 W=7.5
 L=0.5
@@ -179,10 +179,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 620 70 0 1 {name=l33 sig_type=std_logic lab=rep}
-C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=frep}
 C {lab_pin.sym} 620 130 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {one gain NMOS unit, 5 uA} 560 145 0 0 0.2 0.2 {}
+T {one gain NMOS unit on frep, 5 uA} 560 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=Rsense
 W=1
 L=30
@@ -235,7 +235,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=Mtail
 W=5
 L=0.5
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -246,10 +246,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1320 270 0 1 {name=l50 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1280 300 0 0 {name=l51 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1280 300 0 0 {name=l51 sig_type=std_logic lab=frep}
 C {lab_pin.sym} 1320 330 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 300 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {two vbn units, 10 uA for vbp slewing} 1260 345 0 0 0.2 0.2 {}
+T {four units, 20 uA: slews vbp through the precharge load by t_en + 1.6 us at ss_cold} 1260 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=Min_rep
 W=4
 L=1
@@ -402,7 +402,7 @@ C {lab_pin.sym} 320 270 0 1 {name=l86 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 280 300 0 0 {name=l87 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 320 330 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l89 sig_type=std_logic lab=vss}
-T {en low: vbn to vss} 260 345 0 0 0.2 0.2 {}
+T {en low: vbn to vss, frep follows} 260 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 300 0 0 {name=Moff_vbpi
 W=0.42
 L=0.15
@@ -454,3 +454,29 @@ footprint=1206
 device="wire load estimate"}
 C {lab_pin.sym} 800 470 0 0 {name=l100 sig_type=std_logic lab=vbpi}
 C {lab_pin.sym} 800 530 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=Rfb_rep
+W=0.35
+L=5856
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 570 0 0 {name=l200 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 400 630 0 0 {name=l201 sig_type=std_logic lab=frep}
+C {lab_pin.sym} 380 600 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {5.8 MOhm, four times Rfb of a gain half, as the replica is one unit against four} 360 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=Ra_rep
+W=0.35
+L=1032
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 770 0 0 {name=l203 sig_type=std_logic lab=frep}
+C {lab_pin.sym} 400 830 0 0 {name=l204 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 380 800 0 0 {name=l205 sig_type=std_logic lab=vss}
+T {1.03 MOhm, four times Ra: the same 0.15 division, so frep matches f of a half at the replica level} 360 845 0 0 0.2 0.2 {}
+C {capa.sym} 800 700 0 0 {name=Cwire_frep
+m=1
+value=3f
+device="wire load estimate"}
+C {lab_pin.sym} 800 670 0 0 {name=l206 sig_type=std_logic lab=frep}
+C {lab_pin.sym} 800 730 0 0 {name=l207 sig_type=std_logic lab=vss}
