@@ -7,6 +7,7 @@ wakdet common-mode bias loop gain
 * G_sense comes from the same matrix at 10 Hz.
 
 vdd vdd 0 {vdd}
+.param precharge_high=0
 .include benches/gain_bias.inc
 
 * probe injections at both ends of Rsense

@@ -1,10 +1,10 @@
 * gain stages with their bias and load, as wired in wakdet_analog
 
-* enable high, precharge low, through kit cells
+* enable high, precharge at the deck's precharge_high (0 or 1), through kit cells
 vdrv vdrv 0 {vdd}
 ven en_s 0 {vdd}
 xen en_s 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
-vpre pre_s 0 0
+vpre pre_s 0 {precharge_high*vdd}
 xpre pre_s 0 0 vdrv vdrv precharge sky130_fd_sc_hd__buf_2
 
 * channel inputs, 2 kOhm sources at mid-supply; the I+ source carries the ac stimulus
