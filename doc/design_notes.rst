@@ -154,3 +154,225 @@ vdet drifts after enable in mismatch samples
    of peak-to-peak ripple. The ripple measurement now removes a fitted line and
    prints the slope as drift_mv_per_us. The drift itself is not fixed in the
    first cut.
+
+Gain-stage DC loop
+------------------
+
+Each gain half now has DC feedback through its own NMOS gate bias. The far
+end of Rbn is a node f instead of vbn. Ra (257 kOhm) ties f to vbn and Rfb
+(1.46 MOhm) ties it to the half's output, so f carries 15% of the output, and
+C_f (1.25 pF to vbn) low-passes it with 0.25 us. In wakdet_cmbias the replica
+NMOS, Mvbn and the error-amplifier tail take their gate from frep, which Ra_rep
+and Rfb_rep divide from vbn and rep in the same ratio. The replica resistors
+are four times those of a half because the replica is one device unit against
+four. frep is therefore the NMOS gate bias, and vbn sits below it (0.608 V
+against 0.652 V at tt). A half whose output equals the replica level has its
+gate exactly at frep, so the loop holds every output at the replica level
+whatever its own devices would give.
+
+Without this loop a half's output rests where its own devices put it, and any
+charge left on C_n and C_p at release decays with R_b*C*(1 + loop gain), 5 to
+9 us, right through the search. The DC loop has 14 dB of gain at low
+frequency, crosses over at 89 to 134 kHz with 94 degrees of margin, and is
+24 to 32 dB down at 1.2 MHz. A residue at release therefore settles in about
+1 us instead of 8 us, while the gain at the IF rose by only 2 to 5%.
+
+The x and output ties still follow precharge, so the outputs stay at the input
+level while the biases start and cannot drag vgb through C_c. The gate ties
+(gn to f, gp to vbp) follow hold, which an RC of 1 MOhm and 1 pF and two
+inverters in each cell keep high for about 0.7 us after precharge falls. The
+step of each output at release, which is the half's own offset from the input,
+therefore settles in a single-pole loop with the gates tied. Half-size dummies
+on both sides of the NMOS gate tie take back most of its channel charge when
+hold falls.
+
+You can rerun every figure below with ``signoff sim signoff/wakdet.toml BENCH
+--corner tt,ss_cold,ff_hot`` and ``--samples 0`` for the nominal run or
+``--samples 4`` for the mismatch samples (cm_loop with ``--at
+precharge_high=0,1``). All figures are from the schematic. The drift before
+the fix is from the same bench on the first cut, whose samples draw on a
+different device list, so compare them as spreads.
+
+.. list-table:: vdet drift with no tone, in mV
+   :header-rows: 1
+
+   * - Corner and figure
+     - First cut, nominal
+     - First cut, samples 1 to 4
+     - Now, nominal
+     - Now, samples 1 to 4
+     - Row limit
+   * - tt, search_drift_mv
+     - 0.54
+     - 3.82, 9.22, 5.08, 3.93
+     - 0.41
+     - 0.33, 0.25, 0.55, 0.34
+     - 0.66
+   * - ss_cold, search_drift_mv
+     - 3.57
+     - 6.83, 11.87, 8.93, 5.94
+     - 2.96
+     - 3.19, 2.98, 3.24, 1.78
+     - 0.48
+   * - ff_hot, search_drift_mv
+     - 0.16
+     - 2.77, 7.96, 3.86, 2.98
+     - 0.092
+     - 0.048, 0.003, 0.12, 0.22
+     - 0.88
+   * - tt, hold_excursion_mv
+     - 0.33
+     - 3.65, 9.42, 4.71, 4.10
+     - 0.014
+     - 0.013, 0.012, 0.023, 0.009
+     - 0.66
+   * - ss_cold, hold_excursion_mv
+     - 2.71
+     - 11.73, 18.31, 12.56, 4.83
+     - 0.16
+     - 0.17, 0.17, 0.20, 0.16
+     - 0.48
+   * - ff_hot, hold_excursion_mv
+     - 0.23
+     - 1.94, 5.89, 2.64, 2.26
+     - 0.001
+     - 0.001, 0.000, 0.002, 0.004
+     - 0.88
+
+Each limit is a quarter of the fine step V_L/64, which the bench reads from the
+string in the same run (0.67 to 0.71 mV at tt, 0.49 to 0.53 mV at ss_cold and
+0.89 to 0.93 mV at ff_hot), rounded down over the nominal run and the samples.
+
+.. list-table:: Gain stage now, nominal and the range of samples 1 to 4
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt samples
+     - ss_cold
+     - ss_cold samples
+     - ff_hot
+     - ff_hot samples
+   * - gain_op.gain_emf
+     - 4.13
+     - 4.10 to 4.17
+     - 4.19
+     - 4.14 to 4.24
+     - 4.01
+     - 3.99 to 4.04
+   * - gain_op.bw_mhz
+     - 57.0
+     - 53.8 to 60.2
+     - 45.9
+     - 42.5 to 49.1
+     - 69.3
+     - 66.4 to 72.3
+   * - gain_op.sat_margin_mv
+     - 784
+     - 732 to 781
+     - 723
+     - 670 to 720
+     - 841
+     - 789 to 838
+   * - gain_loop.phase_margin_deg
+     - 77.4
+     -
+     - 76.6
+     -
+     - 79.7
+     -
+   * - gain_loop.dc_phase_margin_deg
+     - 93.9
+     -
+     - 94.9
+     -
+     - 94.1
+     -
+   * - cm_loop.phase_margin_deg, precharge low
+     - 74.5
+     -
+     - 70.7
+     -
+     - 77.0
+     -
+   * - cm_loop.phase_margin_deg, precharge high
+     - 84.2
+     -
+     - 81.4
+     -
+     - 85.6
+     -
+
+The first cut's gain_emf was 3.98, 4.11 and 3.81 at the three corners.
+
+The saturation margin is the least of ``|vds| - |vdsat|`` over the eight gain
+devices of the I and Q stages, read from the operating point by device
+(``@m.xgain_i.xmn_p.msky130_fd_pr__nfet_01v8[vdsat]`` and so on). Its row asks
+for 125 mV because a 50 mV tone swings each output by about 121 mV peak.
+
+With the four gain outputs replaced by sources at vdd/2 (a scratch deck, not
+kept), vdet still moves 0.37 to 0.40 mV at tt, 2.9 to 4.7 mV at ss_cold and
+0.08 mV at ff_hot through the search window. At ss_cold that movement is vgb,
+still 15 mV short when precharge falls (DR-11), so drift_search_ss_cold stays
+unmet until vgb settles before release. The gain stage itself now adds at most
+about 0.2 mV at tt and ff_hot.
+
+Stage current rose from 19.2 to 22.6 uA a half at tt, because the eight
+dividers return about 1.5 uA into vbn on top of the booster's 4.8 uA, and the
+tail doubled. The channel draws 162 uA at tt with a 50 mV tone (channel bench,
+tt), against 300.
+
+The release now happens twice, and each time the rectifier gates step by a few
+mV. bias_settling therefore reads 2.65 us at tt, 3.60 us at ss_cold and
+2.56 us at ff_hot (sweep and bias benches, three corners), against 1.91 to
+2.57 us before. The slowest node is g_ip at every corner.
+
+Failures met
+~~~~~~~~~~~~
+
+Fast divider loaded vbn
+   A second divider of 235 kOhm from each input to vbn, switched onto f during
+   precharge, was meant to charge C_f quickly. Its 1.3 uA a half flowed into
+   vbn and doubled the stage current. It was removed, and C_f was made small
+   enough (0.25 us) to settle within precharge on its own.
+
+DC loop rang with the slow mode
+   With C_f of 5 pF (5 us) the DC loop and the old 5 us slow mode formed a
+   complex pair, and the outputs rang by about 0.9 V after enable at tt. With
+   C_f at 0.25 us the pair decays in about 1 us.
+
+Free outputs in precharge dragged vgb
+   With the x and output ties removed, the outputs swung by up to 0.9 V while
+   vbp started, and C_c pulled vgb 260 mV low at release. The ties were kept,
+   and only the gate ties were moved to hold.
+
+Replica loaded four times harder than a unit
+   With the same divider on rep as on each half, the replica unit carried four
+   times the divider current of a gain unit, and the outputs rested 6.5 mV
+   above the replica at tt. Ra_rep and Rfb_rep are four times the half's.
+
+Release pulse from f
+   With all ties on precharge, f was still 2.3 mV short at release at tt and
+   each output jumped 17 mV, which the rectifier gates carried into the
+   search. The gate ties now stay on until hold falls.
+
+Gate-tie charge at the final release
+   Without dummies, the NMOS gate tie dropped gn by 0.2 mV when hold fell and
+   the output rose 5 mV with a 1 us tail (1.5 mV of search drift at tt,
+   sample 1). With half-size dummies on both sides of the tie, and the other
+   changes above, the tt drift is 0.25 to 0.55 mV. About 1 mV is still left
+   on gn and gp at ff_hot, which bias_settling shows.
+
+Replica loop late at ss_cold
+   In ss_cold sample 4 the replica loop was still 0.4 V short at release, and
+   the outputs jumped 180 mV (16 mV of search drift). The tail slew of vbp
+   through the precharge load set the delay. The tail is now four units.
+
+Tried and not kept
+   With part of C_f returned to x instead of vbn, so that f would follow x at
+   enable, the bandwidth fell to 33 MHz at ss_cold and the drift grew.
+   Gate ties driven straight from the RC ramp stayed weakly on in its tail for
+   microseconds, and the hold excursion grew to 0.8 mV at ss_cold. Slow hold
+   edges (long-channel inverters loaded with 0.4 to 0.8 pF) at least doubled the drift
+   at tt and ff_hot. A division of 0.4 instead of 0.15 raised gain_emf to 4.18
+   and left 214 mV of search drift at ss_cold, and was not pursued.
