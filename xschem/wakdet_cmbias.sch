@@ -144,7 +144,7 @@ C {lab_pin.sym} 320 70 0 1 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 280 100 0 0 {name=l26 sig_type=std_logic lab=frep}
 C {lab_pin.sym} 320 130 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {one gain NMOS unit at 4.8 uA, gate on frep, so frep is the gain NMOS gate bias} 260 145 0 0 0.2 0.2 {}
+T {one gain NMOS unit, 5.4 uA at tt with the current the dividers return, gate on frep} 260 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=Mrep_p
 W=7.5
 L=0.5
@@ -182,7 +182,7 @@ C {lab_pin.sym} 620 70 0 1 {name=l33 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=frep}
 C {lab_pin.sym} 620 130 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {one gain NMOS unit on frep, 5 uA} 560 145 0 0 0.2 0.2 {}
+T {one gain NMOS unit on frep, 5.6 uA at tt} 560 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=Rsense
 W=1
 L=30
@@ -249,7 +249,7 @@ C {lab_pin.sym} 1320 270 0 1 {name=l50 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1280 300 0 0 {name=l51 sig_type=std_logic lab=frep}
 C {lab_pin.sym} 1320 330 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 300 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {four units, 20 uA: slews vbp through the precharge load by t_en + 1.6 us at ss_cold} 1260 345 0 0 0.2 0.2 {}
+T {four units, 20 uA at tt, slews vbp through the precharge load by t_en + 1.6 us at ss_cold} 1260 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=Min_rep
 W=4
 L=1

@@ -123,7 +123,7 @@ C {lab_pin.sym} 970 -20 0 1 {name=l25 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 930 -50 0 0 {name=l26 sig_type=std_logic lab=gp_p}
 C {lab_pin.sym} 970 -80 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 970 -50 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {4 replica units, 20 uA at vbp} 910 -5 0 0 0.2 0.2 {}
+T {4 replica units, 22.6 uA at tt} 910 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 950 150 0 0 {name=Mn_p
 W=5
 L=0.5
@@ -142,7 +142,7 @@ C {lab_pin.sym} 970 120 0 1 {name=l29 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 930 150 0 0 {name=l30 sig_type=std_logic lab=gn_p}
 C {lab_pin.sym} 970 180 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 970 150 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {4 replica units, 20 uA at vbn} 910 195 0 0 0.2 0.2 {}
+T {4 replica units, gate from f} 910 195 0 0 0.2 0.2 {}
 C {capa.sym} -300 200 0 0 {name=Cwire_x_p
 m=1
 value=5f
@@ -168,7 +168,7 @@ C {lab_pin.sym} 1220 -80 0 1 {name=l35 sig_type=std_logic lab=f_p}
 C {lab_pin.sym} 1180 -50 0 0 {name=l36 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1220 -20 0 1 {name=l37 sig_type=std_logic lab=gn_p}
 C {lab_pin.sym} 1220 -50 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {ties gn_p to f_p while hold is high, 10 kOhm} 1160 -5 0 0 0.2 0.2 {}
+T {ties gn_p to f_p while hold is high, 0.84 so each dummy is half of it} 1160 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=Msbp_n_p
 W=0.42
 L=0.15
@@ -347,7 +347,7 @@ C {lab_pin.sym} 970 680 0 1 {name=l79 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 930 650 0 0 {name=l80 sig_type=std_logic lab=gp_n}
 C {lab_pin.sym} 970 620 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 970 650 0 1 {name=l82 sig_type=std_logic lab=vdd}
-T {4 replica units, 20 uA at vbp} 910 695 0 0 0.2 0.2 {}
+T {4 replica units, 22.6 uA at tt} 910 695 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 950 850 0 0 {name=Mn_n
 W=5
 L=0.5
@@ -366,7 +366,7 @@ C {lab_pin.sym} 970 820 0 1 {name=l83 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 930 850 0 0 {name=l84 sig_type=std_logic lab=gn_n}
 C {lab_pin.sym} 970 880 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 970 850 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {4 replica units, 20 uA at vbn} 910 895 0 0 0.2 0.2 {}
+T {4 replica units, gate from f} 910 895 0 0 0.2 0.2 {}
 C {capa.sym} -300 900 0 0 {name=Cwire_x_n
 m=1
 value=5f
@@ -392,7 +392,7 @@ C {lab_pin.sym} 1220 620 0 1 {name=l89 sig_type=std_logic lab=f_n}
 C {lab_pin.sym} 1180 650 0 0 {name=l90 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1220 680 0 1 {name=l91 sig_type=std_logic lab=gn_n}
 C {lab_pin.sym} 1220 650 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {ties gn_n to f_n while hold is high, 10 kOhm} 1160 695 0 0 0.2 0.2 {}
+T {ties gn_n to f_n while hold is high, 0.84 so each dummy is half of it} 1160 695 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 850 0 0 {name=Msbp_n_n
 W=0.42
 L=0.15
@@ -523,12 +523,12 @@ mult=1}
 C {lab_pin.sym} 2350 -30 0 0 {name=l203 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2350 30 0 0 {name=l204 sig_type=std_logic lab=f_p}
 C {lab_pin.sym} 2330 0 0 0 {name=l205 sig_type=std_logic lab=vss}
-T {257 kOhm, f at the replica gate when the output is at the replica} 2310 75 0 0 0.2 0.2 {}
+T {257 kOhm. f equals the replica gate when the output is at the replica} 2310 75 0 0 0.2 0.2 {}
 T {level, so vbn sits 15% of (replica - vbn) below the gate} 2310 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 200 0 0 {name=Cf_p model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2350 170 0 0 {name=l206 sig_type=std_logic lab=f_p}
 C {lab_pin.sym} 2350 230 0 0 {name=l207 sig_type=std_logic lab=vbn}
-T {1.25 pF to vbn: 0.25 us with 200 kOhm; f follows vbn at enable} 2310 245 0 0 0.2 0.2 {}
+T {1.25 pF to vbn, 0.27 us with 218 kOhm. f follows vbn at enable} 2310 245 0 0 0.2 0.2 {}
 T {without charging C_f, and the loop keeps 94 deg margin} 2310 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=Mdum_p
 W=0.42
@@ -593,12 +593,12 @@ mult=1}
 C {lab_pin.sym} 2350 670 0 0 {name=l221 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2350 730 0 0 {name=l222 sig_type=std_logic lab=f_n}
 C {lab_pin.sym} 2330 700 0 0 {name=l223 sig_type=std_logic lab=vss}
-T {257 kOhm, f at the replica gate when the output is at the replica} 2310 775 0 0 0.2 0.2 {}
+T {257 kOhm. f equals the replica gate when the output is at the replica} 2310 775 0 0 0.2 0.2 {}
 T {level, so vbn sits 15% of (replica - vbn) below the gate} 2310 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 900 0 0 {name=Cf_n model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2350 870 0 0 {name=l224 sig_type=std_logic lab=f_n}
 C {lab_pin.sym} 2350 930 0 0 {name=l225 sig_type=std_logic lab=vbn}
-T {1.25 pF to vbn: 0.25 us with 200 kOhm; f follows vbn at enable} 2310 945 0 0 0.2 0.2 {}
+T {1.25 pF to vbn, 0.27 us with 218 kOhm. f follows vbn at enable} 2310 945 0 0 0.2 0.2 {}
 T {without charging C_f, and the loop keeps 94 deg margin} 2310 965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=Mdum_n
 W=0.42
