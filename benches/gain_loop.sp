@@ -18,13 +18,13 @@ iinj_out 0 gi_p dc 0 ac 0
 iinj_x 0 xgain_i.x_p dc 0 ac 0
 
 * The DC loop of the same half closes through Rfb_p (output, f_p, Rbn_p, NMOS
-* gate). Its probe is applied at the f_p end in the same way. The NMOS passes f_p
-* to the output at DC, so the impedance matrix cannot isolate Rfb_p; G_fb is read
-* from a resistor of the same geometry biased at the same voltage instead.
+* gate), and its probe is applied at the f_p end in the same way. The NMOS
+* passes f_p to the output at DC, so the impedance matrix cannot isolate Rfb_p.
+* G_fb is read instead from a resistor of the same geometry held at 0.25 V,
+* near the drop across Rfb_p at tt.
 iinj_f 0 xgain_i.f_p dc 0 ac 0
-vtest_fb test_top 0 {dc_test_v}
+vtest_fb test_top 0 0.25
 xtest_fb test_top 0 0 sky130_fd_pr__res_high_po W=0.35 L=1464 mult=1
-.param dc_test_v=0.25
 
 .control
 save gi_p xgain_i.x_p xgain_i.f_p test_top i(vtest_fb)
