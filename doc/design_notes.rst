@@ -319,8 +319,9 @@ about 0.2 mV at tt and ff_hot.
 
 Stage current rose from 19.2 to 22.6 uA a half at tt, because the eight
 dividers return about 1.5 uA into vbn on top of the booster's 4.8 uA, and the
-tail doubled. The channel draws 162 uA at tt with a 50 mV tone (channel bench,
-tt), against 300.
+tail doubled. The channel draws 162 uA at tt with a 50 mV tone, against 300.
+In the channel bench a 20 mV tone raises busy after 1.80, 1.30 and 2.60 us at
+tt, ss_cold and ff_hot, and vdet settles in 3.76, 4.35 and 3.25 us.
 
 The release now happens twice, and each time the rectifier gates step by a few
 mV. bias_settling therefore reads 2.65 us at tt, 3.60 us at ss_cold and
@@ -375,4 +376,6 @@ Tried and not kept
    microseconds, and the hold excursion grew to 0.8 mV at ss_cold. Slow hold
    edges (long-channel inverters loaded with 0.4 to 0.8 pF) at least doubled the drift
    at tt and ff_hot. A division of 0.4 instead of 0.15 raised gain_emf to 4.18
-   and left 214 mV of search drift at ss_cold, and was not pursued.
+   and left 214 mV of search drift at ss_cold, and was not pursued. C_f
+   returned to vss instead of vbn loads vbn with all four C_f at enable, and
+   the ss_cold search drift grew to 14 to 76 mV.
