@@ -161,7 +161,7 @@ Gain-stage DC loop
 Each gain half now has DC feedback through its own NMOS gate bias. The far
 end of Rbn is a node f instead of vbn. Ra (257 kOhm) ties f to vbn and Rfb
 (1.46 MOhm) ties it to the half's output, so f carries 15% of the output, and
-C_f (1.25 pF to vbn) low-passes it with 0.25 us. In wakdet_cmbias the replica
+C_f (1.25 pF to vbn) low-passes it with 0.27 us. In wakdet_cmbias the replica
 NMOS, Mvbn and the error-amplifier tail take their gate from frep, which Ra_rep
 and Rfb_rep divide from vbn and rep in the same ratio. The replica resistors
 are four times those of a half because the replica is one device unit against
@@ -317,8 +317,8 @@ still 15 mV short when precharge falls (DR-11), so drift_search_ss_cold stays
 unmet until vgb settles before release. The gain stage itself now adds at most
 about 0.2 mV at tt and ff_hot.
 
-Stage current rose from 19.2 to 22.6 uA a half at tt, because the eight
-dividers return about 1.5 uA into vbn on top of the booster's 4.8 uA, and the
+Stage current rose from 19.2 to 22.6 uA a half at tt, because the four
+dividers return about 0.8 uA into vbn on top of the booster's 4.5 uA, and the
 tail doubled. The channel draws 162 uA at tt with a 50 mV tone, against 300.
 In the channel bench a 20 mV tone raises busy after 1.80, 1.30 and 2.60 us at
 tt, ss_cold and ff_hot, and vdet settles in 3.76, 4.35 and 3.25 us.
@@ -335,12 +335,12 @@ Fast divider loaded vbn
    A second divider of 235 kOhm from each input to vbn, switched onto f during
    precharge, was meant to charge C_f quickly. Its 1.3 uA a half flowed into
    vbn and doubled the stage current. It was removed, and C_f was made small
-   enough (0.25 us) to settle within precharge on its own.
+   enough (0.27 us) to settle within precharge on its own.
 
 DC loop rang with the slow mode
    With C_f of 5 pF (5 us) the DC loop and the old 5 us slow mode formed a
    complex pair, and the outputs rang by about 0.9 V after enable at tt. With
-   C_f at 0.25 us the pair decays in about 1 us.
+   C_f at 0.27 us the pair decays in about 1 us.
 
 Free outputs in precharge dragged vgb
    With the x and output ties removed, the outputs swung by up to 0.9 V while
