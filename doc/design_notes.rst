@@ -326,7 +326,10 @@ tt, ss_cold and ff_hot, and vdet settles in 3.76, 4.35 and 3.25 us.
 The release now happens twice, and each time the rectifier gates step by a few
 mV. bias_settling therefore reads 2.65 us at tt, 3.60 us at ss_cold and
 2.56 us at ff_hot (sweep and bias benches, three corners), against 1.91 to
-2.57 us before. The slowest node is g_ip at every corner.
+2.57 us before. The slowest node is g_ip at every corner. A shorter hold
+(0.5 MOhm, about 0.35 us) brings bias_settling to 2.28 us at tt and 2.31 us at
+ff_hot, but the tt search drift then reaches 1.04 mV in a sample and the
+ss_cold hold excursion 0.52 mV, so the hold stays at 0.7 us.
 
 Failures met
 ~~~~~~~~~~~~
