@@ -227,7 +227,7 @@ C {lab_pin.sym} 2020 70 0 1 {name=l44 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1980 100 0 0 {name=l45 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 2020 130 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 100 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {start-up injector, lvt, pulls pg to vss while sx is high} 1940 145 0 0 0.25 0.25 {}
+T {start-up injector, pulls pg toward vss while sx is high, weak so vgb overshoots under 100 mV} 1940 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=MPD
 W=0.42
 L=0.15
