@@ -22,12 +22,12 @@ vdd vdd 0 {vdd}
 .tran 2n {t_stop} 0 5n
 
 .control
-save v(vdet) v(busy) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd) v(xdut.xanalog.tap8) v(xdut.xanalog.tap9) v(xdut.xanalog.vth) v(ip_s) v(in_s)
+save v(vdet) v(busy) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd) v(xdut.xanalog.tap12) v(xdut.xanalog.tap13) v(xdut.xanalog.vth) v(ip_s) v(in_s)
 run
 let idd = -i(vdd)
 let tone = v(ip_s) - v(in_s)
-let vtap = v(xdut.xanalog.tap8)
-let vstep = v(xdut.xanalog.tap9) - v(xdut.xanalog.tap8)
+let vtap = v(xdut.xanalog.tap12)
+let vstep = v(xdut.xanalog.tap13) - v(xdut.xanalog.tap12)
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt v(vdet) v(busy) v(code0) v(code1) v(code2) v(code3) v(code4) idd vtap vstep v(xdut.xanalog.vth) tone

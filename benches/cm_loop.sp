@@ -33,25 +33,9 @@ let z22 = v(xcmbias.sense)
 let z11 = ac1.z11
 let z21 = ac1.z21
 
-echo "combining into the Tian return ratio"
-let det = z11*z22 - z12*z21
-let g_sense = real(z21[0]/det[0])
-let r_sense_kohm = 1e-3/g_sense
-let v_fwd = g_sense*(z21 - z22)
-let t_v = -(v_fwd + 1)/v_fwd
-let i_ret = g_sense*(z12 - z22)
-let t_i = -i_ret/(1 + i_ret)
-let loop = (t_v*t_i - 1)/(t_v + t_i + 2)
-let loop_db = db(loop)
-let loop_deg = 180*cph(loop)/pi
-
-meas ac loop_ref_deg find loop_deg at=10
-meas ac loop_dc_db find loop_db at=10
-meas ac crossover_hz when loop_db=0 fall=last
-meas ac crossover_deg find loop_deg at=crossover_hz
-let branch = 360*floor(loop_ref_deg/360 + 0.5)
-let phase_margin_deg = 180 + crossover_deg - branch
-let crossover_mhz = crossover_hz/1e6
-print r_sense_kohm loop_dc_db crossover_mhz phase_margin_deg
+echo "writing the impedances"
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt z11 z21 z12 z22
 .endc
 .end

@@ -61,7 +61,7 @@ xdut inp inn clk cmp vddc vss wakdet_comp
 xnext cmp vss vss vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
 
 .control
-save v(inn) v(inp) v(quiet) v(cmp) v(vdd) i(vsupc) v(tap16) v(tap17) v(inn_move)
+save v(inn) v(inp) v(quiet) v(cmp) v(pattern) v(jump) i(vsupc) v(tap16) v(tap17) v(inn_move)
 
 echo "finding the DAC output level and step"
 op
@@ -78,101 +78,14 @@ alter ejump gain = vhigh - inn_dc
 set inn_level = "$&inn_dc"
 set step_size = "$&step"
 
-rusage cputime
 echo "running 340 decisions at 10 MHz"
 tran 0.5n 34u
-linearize v(inn) v(inp) v(quiet) v(cmp) v(vdd) i(vsupc)
-rusage cputime
-let inn_dc = $inn_level
-let step = $step_size
-let vhigh = 1.05
-let vo = v(cmp)
-let vi = v(inn)
-let vp = v(inp)
-let vq = v(quiet)
-let half = 0.5*v(vdd)[0]
-let dt = time[1] - time[0]
-let period = floor(100n/dt + 0.5)
-
-* level of each segment in steps (99 for vhigh) and its last cycle
-compose level values 1 (-1) 0.3 (-0.3) 99
-compose last values 29 109 199 279 339
-let errors = 0*vector(5)
-let judged = 0*vector(5)
-let held = 1
-let kick_inp_mv = 0
-let kick_inn_mv = 0
-let disturb_step = 0
-let inp_high_v = 0
-
-echo "judging each decision once the undisturbed vdet has settled"
-let segment = 0
-let k = 0
-while k < 340
-  if k gt last[segment]
-    let segment = segment + 1
-  end
-  let rise = floor((50n + k*100n)/dt + 0.5)
-  let fall = rise + floor(50n/dt + 0.5)
-  let next = rise + period
-  if next gt length(vo) - 1
-    let next = length(vo) - 1
-  end
-  let decision = vo[fall] gt half
-  let ideal = (vq[rise] - inn_dc)/step
-  let wanted = level[segment]
-  if wanted eq 99
-    let counted = ideal gt 1
-    let right = decision
-    let inp_high_v = max(inp_high_v, vp[rise])
-  else
-    let counted = ideal/wanted ge 0.9
-    let right = decision eq (wanted gt 0)
-  end
-  if counted
-    let judged[segment] = judged[segment] + 1
-    let errors[segment] = errors[segment] + (1 - right)
-    let error_now = abs((vp[rise] - vq[rise]) - (vi[rise] - inn_dc))/step
-    if wanted ne 99
-      let disturb_step = max(disturb_step, error_now)
-    end
-  end
-  if k gt 0
-    let kick_inp_mv = max(kick_inp_mv, vecmax(abs(vp[rise,next] - vq[rise,next] - vp[rise] + vq[rise]))*1e3)
-    let kick_inn_mv = max(kick_inn_mv, vecmax(abs(vi[rise,next] - vi[rise]))*1e3)
-  end
-  if k lt 339
-    let lowest = vecmin(vo[fall,next])
-    let highest = vecmax(vo[fall,next])
-    if decision
-      let held = held*(lowest gt half)
-    else
-      let held = held*(highest lt half)
-    end
-  end
-  let k = k + 1
-end
-
-rusage cputime
-echo "combining the levels, each with at least 20 judged decisions"
-let enough = vecmin(judged) ge 20
-let dec_plus = enough*(errors[0] eq 0)*(errors[2] eq 0)
-let dec_minus = 1 - enough*(errors[1] eq 0)*(errors[3] eq 0)
-let dec_high = enough*(errors[4] eq 0)*(inp_high_v gt vhigh - 0.05)
-let kickback_mv = max(kick_inp_mv, kick_inn_mv)
-let judged_fewest = vecmin(judged)
-let errors_plus_one = errors[0]
-let errors_minus_one = errors[1]
-let errors_plus_third = errors[2]
-let errors_minus_third = errors[3]
-let errors_high = errors[4]
-let first = floor(3u/dt + 0.5)
-let final = floor(11u/dt + 0.5)
-let current_ua = -mean(i(vsupc)[first,final])*1e6
-print errors_plus_one errors_minus_one errors_plus_third errors_minus_third errors_high
-print judged errors
-print judged_fewest inp_high_v disturb_step kick_inp_mv kick_inn_mv current_ua
-print dec_plus dec_minus dec_high held kickback_mv
+linearize v(inn) v(inp) v(quiet) v(cmp) v(pattern) v(jump) i(vsupc)
+let inn_level = 0*time + $inn_level
+let step = 0*time + $step_size
+set wr_singlescale
+set wr_vecnames
+wrdata comp.txt v(cmp) v(inn) v(inp) v(quiet) v(pattern) v(jump) inn_level step i(vsupc)
 
 * Run the 15-step move after the decisions, so that its kick on the shared taps
 * cannot reach a judged decision.
@@ -180,12 +93,7 @@ echo "moving the second DAC 15 steps, code 31 to 16, at 0.5 us"
 alterparam t_move=0.5u
 reset
 tran 0.5n 2u
-let dac_final = v(inn_move)[length(time) - 1]
-let move_step = $step_size
-let outside = abs(v(inn_move) - dac_final) gt 0.25*move_step
-let after = time ge 0.5u
-let dac_settle_ns = (vecmax(time*outside*after) - 0.5u)*1e9
-let dac_error_step = (dac_final - $inn_level)/move_step
-print dac_settle_ns dac_error_step
+let t_move = 0*time + 0.5u
+wrdata comp_move.txt v(inn_move) t_move
 .endc
 .end

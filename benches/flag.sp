@@ -35,11 +35,11 @@ blevel level 0 v={(time < t_tone) ? 0 : 1e-3*pow(10, ((temper < 0) ? 12 : (tempe
 
 .control
 save v(vdet) v(busy) v(level) v(ip_s) v(in_s) v(code0) v(code1) v(code2) v(code3) v(code4)
-+ v(xdut.xanalog.tap8) v(xdut.xanalog.tap9)
++ v(xdut.xanalog.tap12) v(xdut.xanalog.tap13)
 run
 let tone = v(ip_s) - v(in_s)
-let vtap = v(xdut.xanalog.tap8)
-let vstep = v(xdut.xanalog.tap9) - v(xdut.xanalog.tap8)
+let vtap = v(xdut.xanalog.tap12)
+let vstep = v(xdut.xanalog.tap13) - v(xdut.xanalog.tap12)
 set wr_singlescale
 set wr_vecnames
 wrdata flag.txt v(vdet) v(busy) v(level) tone v(code0) v(code1) v(code2) v(code3) v(code4) vtap vstep

@@ -46,26 +46,10 @@ let z22 = v(xgain_i.x_p)
 let z11 = ac1.z11
 let z21 = ac1.z21
 
-echo "combining into the Tian return ratio"
-let det = z11*z22 - z12*z21
-let g_f = real(z21[0]/det[0])
-let r_f_kohm = 1e-3/g_f
-let v_fwd = g_f*(z21 - z22)
-let t_v = -(v_fwd + 1)/v_fwd
-let i_ret = g_f*(z12 - z22)
-let t_i = -i_ret/(1 + i_ret)
-let loop = (t_v*t_i - 1)/(t_v + t_i + 2)
-let loop_db = db(loop)
-let loop_deg = 180*cph(loop)/pi
-
-meas ac loop_ref_deg find loop_deg at=1.2e6
-meas ac loop_ref_db find loop_db at=1.2e6
-meas ac crossover_hz when loop_db=0 fall=last
-meas ac crossover_deg find loop_deg at=crossover_hz
-let branch = 360*floor(loop_ref_deg/360 + 0.5)
-let phase_margin_deg = 180 + crossover_deg - branch
-let crossover_mhz = crossover_hz/1e6
-print r_f_kohm loop_ref_db crossover_mhz phase_margin_deg
+echo "writing the impedances of the signal loop"
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt z11 z21 z12 z22
 
 echo "injecting at the f end of Rfb_p"
 alter iinj_x ac=0
@@ -76,25 +60,9 @@ let zf22 = v(xgain_i.f_p)
 let zf11 = ac1.z11
 let zf21 = ac1.zf21
 
-echo "combining into the DC-loop return ratio"
-let g_fb = -op1.i(vtest_fb)/op1.v(test_top)
-let r_fb_kohm = 1e-3/g_fb
-let fv_fwd = g_fb*(zf21 - zf22)
-let ft_v = -(fv_fwd + 1)/fv_fwd
-let fi_ret = g_fb*(zf12 - zf22)
-let ft_i = -fi_ret/(1 + fi_ret)
-let dc_loop = (ft_v*ft_i - 1)/(ft_v + ft_i + 2)
-let dc_loop_db = db(dc_loop)
-let dc_loop_deg = 180*cph(dc_loop)/pi
-
-meas ac dc_loop_ref_deg find dc_loop_deg at=100
-meas ac dc_loop_low_db find dc_loop_db at=100
-meas ac dc_crossover_hz when dc_loop_db=0 fall=last
-meas ac dc_crossover_deg find dc_loop_deg at=dc_crossover_hz
-meas ac dc_loop_if_db find dc_loop_db at=1.2e6
-let dc_branch = 360*floor(dc_loop_ref_deg/360 + 0.5)
-let dc_phase_margin_deg = 180 + dc_crossover_deg - dc_branch
-let dc_crossover_khz = dc_crossover_hz/1e3
-print r_fb_kohm dc_loop_low_db dc_loop_if_db dc_crossover_khz dc_phase_margin_deg
+echo "writing the impedances and probe conductance of the DC loop"
+wrdata dc_loop.txt zf11 zf21 zf12 zf22
+let probe_conductance = -op1.i(vtest_fb)/op1.v(test_top)
+print probe_conductance > dc_probe.txt
 .endc
 .end

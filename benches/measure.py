@@ -510,14 +510,16 @@ def read_scalars(path, names):
     return values
 
 
-def tian_loop(z11, z21, z12, z22):
+def tian_loop(z11, z21, z12, z22, conductance=None):
     """Loop gain from the open-circuit impedances at the two ends of the probed resistor (Tian's probe, Norton form).
 
-    Index 1 is the end the loop drives and index 2 the end it senses; the
-    resistor's conductance comes from the first (lowest) frequency.
+    Index 1 is the end the loop drives and index 2 the end it senses. The
+    resistor's conductance comes from the first (lowest) frequency unless it is
+    given, as it must be where another path shunts the resistor at DC.
     """
     det = z11 * z22 - z12 * z21
-    conductance = float(np.real(z21[0] / det[0]))
+    if conductance is None:
+        conductance = float(np.real(z21[0] / det[0]))
     if not conductance > 0:
         raise MeasureError(f"probe conductance {conductance:g} is not positive")
     forward = conductance * (z21 - z22)
@@ -547,27 +549,41 @@ def phase_margin(frequency, loop, reference):
     return 180 + crossover_phase - branch, math.exp(log_crossover)
 
 
-def loop_bench(folder, reference):
-    frequency, vectors = read_complex(os.path.join(folder, "loop.txt"))
-    for name in ("z11", "z21", "z12", "z22"):
+def loop_gain_at(frequency, loop, at):
+    return 20 * math.log10(float(np.interp(math.log(at), np.log(frequency), np.abs(loop))))
+
+
+def loop_bench(path, names, reference, prefix="", conductance=None):
+    """Phase margin of the loop whose four impedances the file holds, and its gain at the reference."""
+    frequency, vectors = read_complex(path)
+    for name in names:
         if name not in vectors:
-            raise MeasureError(f"no vector {name}")
-    loop, conductance = tian_loop(vectors["z11"], vectors["z21"], vectors["z12"], vectors["z22"])
+            raise MeasureError(f"{path}: no vector {name}")
+    loop, conductance = tian_loop(*(vectors[name] for name in names), conductance=conductance)
     margin, crossover = phase_margin(frequency, loop, reference)
-    report("probe_kohm", 1e-3 / conductance)
-    report("loop_ref_db", 20 * math.log10(abs(np.interp(math.log(reference), np.log(frequency), np.abs(loop)))))
-    report("crossover_mhz", crossover * 1e-6)
-    report("phase_margin_deg", margin)
+    report(f"{prefix}probe_kohm", 1e-3 / conductance)
+    report(f"{prefix}loop_ref_db", loop_gain_at(frequency, loop, reference))
+    report(f"{prefix}crossover_khz" if prefix else "crossover_mhz", crossover * (1e-3 if prefix else 1e-6))
+    report(f"{prefix}phase_margin_deg", margin)
+    return frequency, loop
 
 
 def gain_loop(folder, vdd):
-    """Loop gain of the I+ half of the gain stage, probed at R_f, referred to the IF."""
-    loop_bench(folder, IF_HZ)
+    """Signal loop of the I+ half of the gain stage, probed at R_f and referred to the IF, and its DC loop at 100 Hz.
+
+    The DC loop is probed at Rfb, which the NMOS shunts at DC, so its
+    conductance comes from a resistor of the same geometry in the deck.
+    """
+    loop_bench(os.path.join(folder, "loop.txt"), ("z11", "z21", "z12", "z22"), IF_HZ)
+    probe = read_scalars(os.path.join(folder, "dc_probe.txt"), ["probe_conductance"])["probe_conductance"]
+    frequency, loop = loop_bench(os.path.join(folder, "dc_loop.txt"), ("zf11", "zf21", "zf12", "zf22"), 100.0,
+                                 prefix="dc_", conductance=probe)
+    report("dc_loop_if_db", loop_gain_at(frequency, loop, IF_HZ))
 
 
 def cm_loop(folder, vdd):
     """Loop gain of the replica bias loop, probed at its sense resistor, referred to 10 Hz."""
-    loop_bench(folder, 10.0)
+    loop_bench(os.path.join(folder, "loop.txt"), ("z11", "z21", "z12", "z22"), 10.0)
 
 
 def comp(folder, vdd):
@@ -640,6 +656,14 @@ def comp(folder, vdd):
     report("disturb_step", disturb)
     report("current_ua", -1e6 * window_mean(time, table["i(vsupc)"], 3e-6, 11e-6))
 
+    # a second DAC moving 15 steps, to a quarter step
+    move = read_table(os.path.join(folder, "comp_move.txt"), ["time", "v(inn_move)", "t_move"])
+    start = float(move["t_move"][0])
+    moved = move["v(inn_move)"]
+    final = settled_final(move["time"], moved, move["time"][-1], 0.1e-6, 0.25 * step)
+    report("dac_settle_ns", 1e9 * settle_time(move["time"], moved, start, final, 0.25 * step))
+    report("dac_error_step", (final - inn_level) / step)
+
 
 def noise(folder, vdd):
     """Threshold margin over the rms noise at the comparator input, referred through the preamplifier gain."""
@@ -657,16 +681,18 @@ def noise(folder, vdd):
 def startup(folder, vdd):
     """Reference current after a supply ramp, and 1% settling of a second copy enabled after the supply is up."""
     table = read_table(os.path.join(folder, "startup.txt"), ["time", "i(vam_rect_ramp)", "i(vam_cm_ramp)", "v(vgb_ramp)",
-                                                            "i(vam_rect_edge)", "v(en_edge)"])
+                                                            "v(vgb_edge)", "v(en_edge)"])
     time = table["time"]
     # the core's bias branch mirrors ibias_rect by 8/5
     report("bias_ua", 1e6 * float(table["i(vam_rect_ramp)"][-1]) / 1.6)
     report("ibias_cm_ua", 1e6 * float(table["i(vam_cm_ramp)"][-1]))
     report("vgb_v", float(table["v(vgb_ramp)"][-1]))
+
+    # the enabled copy judged on vgb, which its current charges
     enable = crossing(time, table["v(en_edge)"], vdd / 2, "rise")
-    current = table["i(vam_rect_edge)"]
-    final = settled_final(time, current, time[-1], 1e-6, 0.01 * abs(float(current[-1])))
-    report("settle_us", 1e6 * settle_time(time, current, enable, final, 0.01 * abs(final)))
+    vgb = table["v(vgb_edge)"]
+    final = settled_final(time, vgb, time[-1], 1e-6, 0.01 * abs(float(vgb[-1])))
+    report("settle_us", 1e6 * settle_time(time, vgb, enable, final, 0.01 * abs(final)))
 
 
 BENCHES = {"flag": flag, "channel": channel, "channel_pre": channel_pre, "sweep": sweep, "ripple": ripple, "bias": bias,

@@ -3,12 +3,12 @@ wakdet noise bench
 
 * ngspice has no periodic noise analysis, so this is an estimate from .noise.
 * The channel is taken at its no-tone operating point, clock stopped with the
-* StrongARM in reset, DAC at code 11 (code 8 plus margin 3). The noise of the
+* StrongARM in reset, DAC at code 16 (code 12 plus margin 4). The noise of the
 * detector, replica string, DAC and the comparator's continuous preamplifier is
 * integrated at the preamplifier outputs from 100 Hz to 1 GHz and referred back
 * to the comparator inputs by the preamplifier's gain at 1 kHz. The StrongARM
 * behind the preamplifier is left out; its noise is divided by that gain.
-.param margin=3
+.param margin=4
 .csparam margin={margin}
 .param fif=1.2e6
 .param vcm={vdd/2}
@@ -27,16 +27,16 @@ rsin in_s in_in 2k
 rsqp qp_s in_qp 2k
 rsqn qn_s in_qn 2k
 
-* enabled, calibrated at code 11, clock low
+* enabled, calibrated at code 16, clock low
 xclk 0 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4
 xen vdrv 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 xpre 0 0 0 vdrv vdrv precharge sky130_fd_sc_hd__buf_2
 xshort 0 0 0 vdrv vdrv short sky130_fd_sc_hd__buf_2
-xb0 vdrv 0 0 vdrv vdrv b0 sky130_fd_sc_hd__buf_2
-xb1 vdrv 0 0 vdrv vdrv b1 sky130_fd_sc_hd__buf_2
+xb0 0 0 0 vdrv vdrv b0 sky130_fd_sc_hd__buf_2
+xb1 0 0 0 vdrv vdrv b1 sky130_fd_sc_hd__buf_2
 xb2 0 0 0 vdrv vdrv b2 sky130_fd_sc_hd__buf_2
-xb3 vdrv 0 0 vdrv vdrv b3 sky130_fd_sc_hd__buf_2
-xb4 0 0 0 vdrv vdrv b4 sky130_fd_sc_hd__buf_2
+xb3 0 0 0 vdrv vdrv b3 sky130_fd_sc_hd__buf_2
+xb4 vdrv 0 0 vdrv vdrv b4 sky130_fd_sc_hd__buf_2
 xdut vdd 0 in_ip in_in in_qp in_qn clk en short precharge b0 b1 b2 b3 b4 vdet cmp wakdet_analog
 cvdet vdet 0 0.5p
 xlcmp cmp 0 0 vdrv vdrv cmp_l sky130_fd_sc_hd__buf_1
@@ -46,8 +46,8 @@ xlcmp cmp 0 0 vdrv vdrv cmp_l sky130_fd_sc_hd__buf_1
 .control
 * operating point and margin
 op
-print v(xdut.vgb) v(vdet) v(xdut.vth) v(xdut.tap8)
-let margin_value = margin*(v(xdut.tap9) - v(xdut.tap8))
+print v(xdut.vgb) v(vdet) v(xdut.vth) v(xdut.tap12)
+let margin_value = margin*(v(xdut.tap13) - v(xdut.tap12))
 set margin_v = "$&margin_value"
 
 * preamplifier gain from vdet minus vth to its outputs

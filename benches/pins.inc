@@ -1,13 +1,13 @@
-* clock, enable and margin code 3 of the whole channel, through kit cells
+* clock, enable and margin code 4 of the whole channel, through kit cells
 
 vdrv vdrv 0 {vdd}
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 xclk clk_s 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
 xen en_s 0 0 vdrv vdrv enable sky130_fd_sc_hd__buf_2
-xm0 vdrv 0 0 vdrv vdrv margin0 sky130_fd_sc_hd__buf_1
-xm1 vdrv 0 0 vdrv vdrv margin1 sky130_fd_sc_hd__buf_1
-xm2 0 0 0 vdrv vdrv margin2 sky130_fd_sc_hd__buf_1
+xm0 0 0 0 vdrv vdrv margin0 sky130_fd_sc_hd__buf_1
+xm1 0 0 0 vdrv vdrv margin1 sky130_fd_sc_hd__buf_1
+xm2 vdrv 0 0 vdrv vdrv margin2 sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 in_ip in_in in_qp in_qn clk enable margin0 margin1 margin2
 + vdet busy code0 code1 code2 code3 code4 wakdet

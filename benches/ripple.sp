@@ -3,7 +3,7 @@ wakdet ripple bench
 
 * The comparator stays in reset until vdet has settled on the tone, then the
 * clock runs for the last 3.5 us, so the ripple window carries its kickback
-* through the real DAC at code 8. Clocking the whole record would cost several
+* through the real DAC at code 16. Clocking the whole record would cost several
 * times the CPU time for no other figure.
 .param amp=0.02
 .param t_en=0.55u

@@ -21,23 +21,13 @@ xcm_edge vbn_edge vbp_edge cm_edge en_edge vdd vss wakdet_cmbias
 xrect_edge vgb_edge vgb_edge vgb_edge vgb_edge vgb_edge vdd vdd vss wakdet_rect_core
 
 .control
-save i(vam_cm_ramp) i(vam_rect_ramp) v(vgb_ramp) v(vgb_edge)
+save i(vam_cm_ramp) i(vam_rect_ramp) v(vgb_ramp) v(vgb_edge) v(en_edge)
 echo "ramping the supply, enable edge at 105 us"
 tran 5n 112u
 
-* core current from ibias_rect, which mirrors it by 8/5
-let last = length(time) - 1
-let bias_ua = i(vam_rect_ramp)[last]/1.6*1e6
-let ibias_cm_ua = i(vam_cm_ramp)[last]*1e6
-let vgb_v = v(vgb_ramp)[last]
-
-* Judge the enabled copy on vgb, not on its current. Once the reference has
-* settled the steps grow to microseconds, and the current through the ammeter
-* then carries the integration residue of the rectifier's gate charge.
-let vgb_enabled = v(vgb_edge)
-let outside = abs(vgb_enabled - vgb_enabled[last]) gt 0.01*abs(vgb_enabled[last])
-let after = time ge 105u
-let settle_us = (vecmax(time*outside*after) - 105u)*1e6
-print bias_ua ibias_cm_ua vgb_v settle_us
+echo "writing startup.txt"
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt i(vam_rect_ramp) i(vam_cm_ramp) v(vgb_ramp) v(vgb_edge) v(en_edge)
 .endc
 .end

@@ -613,9 +613,26 @@ def comp_record(wrong=None, inverted=False, glitch=False):
             "i(vsupc)": np.full(len(time), -5e-6)}
 
 
+def run_comp(columns, move_tau=20e-9):
+    """The comparator post on a record and a DAC move of 15 steps with one time constant."""
+    with tempfile.TemporaryDirectory() as folder:
+        write_table(folder, "comp.txt", columns)
+        time = np.arange(0, 2e-6, 0.5e-9)
+        since = np.maximum(time - 0.5e-6, 0)
+        moved = 0.2 + 15 * 5e-3 * np.exp(-since / move_tau)
+        write_table(folder, "comp_move.txt", {"time": time, "v(inn_move)": moved, "t_move": np.full(len(time), 0.5e-6)})
+        return run_saved("comp", folder)
+
+
 class Comparator(unittest.TestCase):
+    def test_dac_move(self):
+        status, figures = run_comp(comp_record())
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["dac_settle_ns"], 20 * math.log(60), delta=1)
+        self.assertAlmostEqual(figures["dac_error_step"], 0, delta=1e-3)
+
     def test_ideal_decisions(self):
-        status, figures = run_bench("comp", "comp.txt", comp_record())
+        status, figures = run_comp(comp_record())
         self.assertEqual(status, 0)
         self.assertEqual((figures["dec_plus"], figures["dec_minus"], figures["dec_high"], figures["held"]), (1, 0, 1, 1))
         self.assertAlmostEqual(figures["kickback_mv"], 0.3, delta=0.01)
@@ -623,24 +640,24 @@ class Comparator(unittest.TestCase):
         self.assertGreaterEqual(figures["judged_fewest"], 20)
 
     def test_one_wrong_decision_at_a_third_step(self):
-        status, figures = run_bench("comp", "comp.txt", comp_record(wrong=150))
+        status, figures = run_comp(comp_record(wrong=150))
         self.assertEqual(status, 0)
         self.assertEqual((figures["dec_plus"], figures["dec_minus"]), (0, 0))
 
     def test_inverted_output(self):
-        status, figures = run_bench("comp", "comp.txt", comp_record(inverted=True))
+        status, figures = run_comp(comp_record(inverted=True))
         self.assertEqual(status, 0)
         self.assertEqual((figures["dec_plus"], figures["dec_minus"], figures["dec_high"]), (0, 1, 0))
 
     def test_output_lost_in_reset(self):
-        status, figures = run_bench("comp", "comp.txt", comp_record(glitch=True))
+        status, figures = run_comp(comp_record(glitch=True))
         self.assertEqual(status, 0)
         self.assertEqual(figures["held"], 0)
 
     def test_missing_column_fails(self):
         columns = comp_record()
         del columns["v(quiet)"]
-        status, _ = run_bench("comp", "comp.txt", columns)
+        status, _ = run_comp(columns)
         self.assertEqual(status, 1)
 
 
@@ -674,7 +691,7 @@ def startup_record(tail=0.0):
     since = np.maximum(time - 105e-6, 0)
     edge = 2.4e-6 * (1 - (1 - tail) * np.exp(-since / 0.3e-6) - tail * np.exp(-since / 10e-6))
     return {"time": time, "i(vam_rect_ramp)": 2.4e-6 * ramp, "i(vam_cm_ramp)": 1.5e-6 * ramp,
-            "v(vgb_ramp)": 0.45 * ramp, "i(vam_rect_edge)": np.where(time >= 105e-6, edge, 0.0),
+            "v(vgb_ramp)": 0.45 * ramp, "v(vgb_edge)": np.where(time >= 105e-6, edge / 2.4e-6 * 0.45, 0.0),
             "v(en_edge)": np.where(time >= 105e-6, 1.8, 0.0)}
 
 
