@@ -677,6 +677,11 @@ def noise(folder, vdd):
     report("margin_mv", 1e3 * margin)
     report("margin_sigma", margin * gain / output)
 
+    # The detector's output above its no-signal level grows at least as the
+    # square of the tone, so a noise sigma at a threshold of margin_v spreads
+    # the flag level by at most 8.686*sigma/(2*margin_v) dB.
+    report("flag_noise_db", 20 / math.log(10) * (output / gain) / (2 * margin))
+
 
 def startup(folder, vdd):
     """Reference current after a supply ramp, and 1% settling of a second copy enabled after the supply is up."""

@@ -674,6 +674,7 @@ class Noise(unittest.TestCase):
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["margin_sigma"], 30, delta=1e-6)
         self.assertAlmostEqual(figures["total_noise_uv"], 200, delta=1e-6)
+        self.assertAlmostEqual(figures["flag_noise_db"], 20 / math.log(10) * 0.2 / 12, delta=1e-6)
 
     def test_missing_value_fails(self):
         status, _ = self.run_noise("margin_v = 6.0e-03\npreamp_gain = 4.0\ndet_noise_v = 1.0e-04\n")
