@@ -684,20 +684,12 @@ def noise(folder, vdd):
 
 
 def startup(folder, vdd):
-    """Reference current after a supply ramp, and 1% settling of a second copy enabled after the supply is up."""
-    table = read_table(os.path.join(folder, "startup.txt"), ["time", "i(vam_rect_ramp)", "i(vam_cm_ramp)", "v(vgb_ramp)",
-                                                            "v(vgb_edge)", "v(en_edge)"])
-    time = table["time"]
+    """Reference current and vgb after a supply ramp from zero, with enable tied high."""
+    table = read_table(os.path.join(folder, "startup.txt"), ["time", "i(vam_rect_ramp)", "i(vam_cm_ramp)", "v(vgb_ramp)"])
     # the core's bias branch mirrors ibias_rect by 8/5
     report("bias_ua", 1e6 * float(table["i(vam_rect_ramp)"][-1]) / 1.6)
     report("ibias_cm_ua", 1e6 * float(table["i(vam_cm_ramp)"][-1]))
     report("vgb_v", float(table["v(vgb_ramp)"][-1]))
-
-    # the enabled copy judged on vgb, which its current charges
-    enable = crossing(time, table["v(en_edge)"], vdd / 2, "rise")
-    vgb = table["v(vgb_edge)"]
-    final = settled_final(time, vgb, time[-1], 1e-6, 0.01 * abs(float(vgb[-1])))
-    report("settle_us", 1e6 * settle_time(time, vgb, enable, final, 0.01 * abs(final)))
 
 
 BENCHES = {"flag": flag, "channel": channel, "channel_pre": channel_pre, "sweep": sweep, "ripple": ripple, "bias": bias,

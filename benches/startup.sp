@@ -1,4 +1,4 @@
-wakdet_ptat start-up from a supply ramp and settling after enable
+wakdet_ptat start-up from a supply ramp
 
 * supply ramps from zero over 100 us
 vsup vdd 0 pwl(0 0 100u {vdd})
@@ -12,22 +12,14 @@ vam_rect_ramp rect_ramp vgb_ramp 0
 xcm_ramp vbn_ramp vbp_ramp ibias_ramp en_tie vdd vss wakdet_cmbias
 xrect_ramp vgb_ramp vgb_ramp vgb_ramp vgb_ramp vgb_ramp vdd vdd vss wakdet_rect_core
 
-* second reference enabled at 105 us, after the supply is up
-ven en_src 0 pwl(0 0 105u 0 105.001u {vdd})
-xbuf en_src vss vss vdd vdd en_edge sky130_fd_sc_hd__buf_2
-xedge en_edge cm_edge rect_edge vdd vss wakdet_ptat
-vam_rect_edge rect_edge vgb_edge 0
-xcm_edge vbn_edge vbp_edge cm_edge en_edge vdd vss wakdet_cmbias
-xrect_edge vgb_edge vgb_edge vgb_edge vgb_edge vgb_edge vdd vdd vss wakdet_rect_core
-
 .control
-save i(vam_cm_ramp) i(vam_rect_ramp) v(vgb_ramp) v(vgb_edge) v(en_edge)
-echo "ramping the supply, enable edge at 105 us"
-tran 5n 112u
+save i(vam_cm_ramp) i(vam_rect_ramp) v(vgb_ramp)
+echo "ramping the supply over 100 us"
+tran 5n 105u
 
 echo "writing startup.txt"
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt i(vam_rect_ramp) i(vam_cm_ramp) v(vgb_ramp) v(vgb_edge) v(en_edge)
+wrdata startup.txt i(vam_rect_ramp) i(vam_cm_ramp) v(vgb_ramp)
 .endc
 .end

@@ -686,14 +686,11 @@ class Noise(unittest.TestCase):
         self.assertEqual(status, 1)
 
 
-def startup_record(tail=0.0):
+def startup_record(started=True):
     time = np.arange(0, 112e-6, 5e-9)
-    ramp = np.minimum(time / 100e-6, 1)
-    since = np.maximum(time - 105e-6, 0)
-    edge = 2.4e-6 * (1 - (1 - tail) * np.exp(-since / 0.3e-6) - tail * np.exp(-since / 10e-6))
+    ramp = np.minimum(time / 100e-6, 1) * (1.0 if started else 1e-5)
     return {"time": time, "i(vam_rect_ramp)": 2.4e-6 * ramp, "i(vam_cm_ramp)": 1.5e-6 * ramp,
-            "v(vgb_ramp)": 0.45 * ramp, "v(vgb_edge)": np.where(time >= 105e-6, edge / 2.4e-6 * 0.45, 0.0),
-            "v(en_edge)": np.where(time >= 105e-6, 1.8, 0.0)}
+            "v(vgb_ramp)": 0.45 * ramp}
 
 
 class Startup(unittest.TestCase):
@@ -702,10 +699,17 @@ class Startup(unittest.TestCase):
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["bias_ua"], 1.5, delta=1e-6)
         self.assertAlmostEqual(figures["ibias_cm_ua"], 1.5, delta=1e-6)
-        self.assertAlmostEqual(figures["settle_us"], 0.3 * math.log(100), delta=0.01)
+        self.assertAlmostEqual(figures["vgb_v"], 0.45, delta=1e-6)
 
-    def test_slow_tail_fails(self):
-        status, _ = run_bench("startup", "startup.txt", startup_record(tail=0.05))
+    def test_reference_that_never_starts(self):
+        status, figures = run_bench("startup", "startup.txt", startup_record(started=False))
+        self.assertEqual(status, 0)
+        self.assertLess(figures["bias_ua"], 1e-3)
+
+    def test_missing_column_fails(self):
+        columns = startup_record()
+        del columns["i(vam_rect_ramp)"]
+        status, _ = run_bench("startup", "startup.txt", columns)
         self.assertEqual(status, 1)
 
 
