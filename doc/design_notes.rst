@@ -382,6 +382,71 @@ sample of the 16 us record. The slope over the last microsecond of every node
 was under a tenth of its band.
 
 .. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Reference core (pg, ng, nr), ibias_cm, us
+     - 0.29
+     - 0.38
+     - 0.24
+   * - vbn, vbp, us
+     - 0.40
+     - 0.90
+     - 1.90
+   * - vgb, us
+     - 0.45
+     - 0.84
+     - 1.91
+   * - d_rep, us
+     - 0.79
+     - 1.05
+     - 0.77
+   * - rtop, us
+     - 1.90
+     - 1.53
+     - 1.90
+   * - Rectifier gates and gain outputs, us
+     - 1.91
+     - 1.93
+     - 1.92
+   * - d_sig, us
+     - 0.53
+     - 2.03
+     - 1.92
+   * - vl, us
+     - 4.40
+     - 5.05
+     - 1.92
+   * - DAC step (V_L/64), mV
+     - 2.76
+     - 2.03
+     - 3.63
+   * - vdet minus tap12, no tone, mV
+     - -0.11
+     - -0.22
+     - +0.30
+   * - DAC output after a 15-step move, to a quarter step, ns
+     - 164
+     - 200
+     - 134
+   * - PTAT current after the supply ramp, uA
+     - 1.54
+     - 1.10
+     - 2.17
+   * - vdet rise from 5 to 50 mV, mV
+     - 317
+     - 447
+     - 221
+
+The comparator's bias (pbias) does not move at enable. The DAC step and move
+come from ``signoff sim signoff/wakdet.toml comp``, which also met
+comp_plus_step, comp_minus_step, comp_high_input and comp_hold at all three
+corners. vdet minus tap12 takes vdet with no tone from the sweep bench and
+tap12 from the bias bench, and the rise also comes from the sweep bench. The
+PTAT current comes from the startup bench.
 
 Gain-stage DC loop
 ------------------
@@ -476,68 +541,6 @@ string in the same run (0.67 to 0.71 mV at tt, 0.49 to 0.53 mV at ss_cold and
 
    * - Figure
      - tt
-     - ss_cold
-     - ff_hot
-   * - Reference core (pg, ng, nr), ibias_cm, us
-     - 0.29
-     - 0.38
-     - 0.24
-   * - vbn, vbp, us
-     - 0.40
-     - 0.90
-     - 1.90
-   * - vgb, us
-     - 0.45
-     - 0.84
-     - 1.91
-   * - d_rep, us
-     - 0.79
-     - 1.05
-     - 0.77
-   * - rtop, us
-     - 1.90
-     - 1.53
-     - 1.90
-   * - Rectifier gates and gain outputs, us
-     - 1.91
-     - 1.93
-     - 1.92
-   * - d_sig, us
-     - 0.53
-     - 2.03
-     - 1.92
-   * - vl, us
-     - 4.40
-     - 5.05
-     - 1.92
-   * - DAC step (V_L/64), mV
-     - 2.76
-     - 2.03
-     - 3.63
-   * - vdet minus tap12, no tone, mV
-     - -0.11
-     - -0.22
-     - +0.30
-   * - DAC output after a 15-step move, to a quarter step, ns
-     - 164
-     - 200
-     - 134
-   * - PTAT current after the supply ramp, uA
-     - 1.54
-     - 1.10
-     - 2.17
-   * - vdet rise from 5 to 50 mV, mV
-     - 317
-     - 447
-     - 221
-
-The comparator's bias (pbias) does not move at enable. The DAC step and move
-come from ``signoff sim signoff/wakdet.toml comp``, which also met
-comp_plus_step, comp_minus_step, comp_high_input and comp_hold at all three
-corners. vdet minus tap12 takes vdet with no tone from the sweep bench and
-tap12 from the bias bench, and the rise also comes from the sweep bench. The
-PTAT current comes from the startup bench.
-
      - tt samples
      - ss_cold
      - ss_cold samples
