@@ -675,3 +675,35 @@ Tried and not kept
    and left 214 mV of search drift at ss_cold, and was not pursued. C_f
    returned to vss instead of vbn loads vbn with all four C_f at enable, and
    the ss_cold search drift grew to 14 to 76 mV.
+
+Integration
+-----------
+
+Replica loop with an inner positive loop
+   With the error amplifier's tail on frep, which follows rep through the
+   replica divider, a rise of rep raised the tail current, lowered vbpi and
+   raised rep again. Tian's probe at the sense resistor then read a loop gain
+   of -1100 at 10 Hz, with its phase rising as the gain fell, which is the
+   mark of an open-loop right-half-plane pole, so a phase margin read from it
+   meant nothing (the measurement now refuses a loop whose phase at its
+   reference frequency is not that of negative feedback). The tail takes its
+   gate from vbn, which rep moves only slightly and the other way, and has ten
+   units for the same 20 uA at tt. The phase margin is 73.6, 68.0 and
+   76.5 degrees at tt, ss_cold and ff_hot with precharge low, and 83.7, 79.9
+   and 85.1 degrees with it high (``signoff sim signoff/wakdet.toml cm_loop``,
+   schematic).
+
+Rectifier gates released onto a moving gain output
+   In mismatch samples at ss_cold vdet dipped by up to 24 mV about 1.5 us after
+   the gate ties of the gain stage opened and recovered with a tail of a few
+   microseconds, so it still moved 2.4 mV (one fine step) through the search
+   in sample 1 (flag and drift benches). The gain outputs step at their own
+   release and settle through the DC loop in about 1 us, and the rectifier
+   gates, released with precharge, took that step through C_c. The gate ties
+   of wakdet_rect_in now follow a hold of their own, an RC of 2 MOhm and 1 pF
+   squared by two inverters, which opens them about 1.4 us after precharge at
+   tt, once the gain outputs have settled. Half-size dummies take back the
+   ties' channel charge. The drift bench at ss_cold then reads 0.15 and
+   0.35 mV through the search in samples 1 and 2, against 2.38 and 0.66 mV
+   before (``signoff sim signoff/wakdet.toml drift --corner ss_cold --samples
+   2``, schematic).

@@ -48,7 +48,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 140 20 0 1 {name=l6 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 100 50 0 0 {name=l7 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 100 50 0 0 {name=l7 sig_type=std_logic lab=hold_r}
 C {lab_pin.sym} 140 80 0 1 {name=l8 sig_type=std_logic lab=g_ip}
 C {lab_pin.sym} 140 50 0 1 {name=l9 sig_type=std_logic lab=vss}
 T {bypasses R_b, 1 pF charges in 20 ns} 80 95 0 0 0.2 0.2 {}
@@ -79,7 +79,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 440 20 0 1 {name=l15 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 400 50 0 0 {name=l16 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 400 50 0 0 {name=l16 sig_type=std_logic lab=hold_r}
 C {lab_pin.sym} 440 80 0 1 {name=l17 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 440 50 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=Cc_qp model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
@@ -109,7 +109,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 740 20 0 1 {name=l24 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 700 50 0 0 {name=l25 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 700 50 0 0 {name=l25 sig_type=std_logic lab=hold_r}
 C {lab_pin.sym} 740 80 0 1 {name=l26 sig_type=std_logic lab=g_qp}
 C {lab_pin.sym} 740 50 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=Cc_qn model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
@@ -139,6 +139,230 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1040 20 0 1 {name=l33 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 1000 50 0 0 {name=l34 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 1000 50 0 0 {name=l34 sig_type=std_logic lab=hold_r}
 C {lab_pin.sym} 1040 80 0 1 {name=l35 sig_type=std_logic lab=g_qn}
 C {lab_pin.sym} 1040 50 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {gate-tie hold: the ties open about 1.5 us after precharge falls, once the gain outputs have settled} 0 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=Mpre_inv_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 390 0 1 {name=lh1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 420 0 0 {name=lh2 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 20 450 0 1 {name=lh3 sig_type=std_logic lab=precharge_b}
+C {lab_pin.sym} 20 420 0 1 {name=lh4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Mpre_inv_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 490 0 1 {name=lh5 sig_type=std_logic lab=precharge_b}
+C {lab_pin.sym} -20 520 0 0 {name=lh6 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 20 550 0 1 {name=lh7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 520 0 1 {name=lh8 sig_type=std_logic lab=vss}
+T {precharge inverter} -60 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 420 0 0 {name=Mhold_up
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 270 390 0 1 {name=lh9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 230 420 0 0 {name=lh10 sig_type=std_logic lab=precharge_b}
+C {lab_pin.sym} 270 450 0 1 {name=lh11 sig_type=std_logic lab=slow}
+C {lab_pin.sym} 270 420 0 1 {name=lh12 sig_type=std_logic lab=vdd}
+T {charges slow to vdd during precharge} 190 465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 450 420 0 0 {name=Rhold
+W=0.35
+L=2000
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 450 390 0 0 {name=lh13 sig_type=std_logic lab=slow}
+C {lab_pin.sym} 450 450 0 0 {name=lh14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 430 420 0 0 {name=lh15 sig_type=std_logic lab=vss}
+T {2 MOhm, 0.9 uA only while precharge is high} 390 465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 420 0 0 {name=Chold model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 650 390 0 0 {name=lh16 sig_type=std_logic lab=slow}
+C {lab_pin.sym} 650 450 0 0 {name=lh17 sig_type=std_logic lab=vss}
+T {1 pF: hold_r falls about 1.4 us after precharge at tt} 590 465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 850 420 0 0 {name=Mhold_inv1_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 870 390 0 1 {name=lh18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 830 420 0 0 {name=lh19 sig_type=std_logic lab=slow}
+C {lab_pin.sym} 870 450 0 1 {name=lh20 sig_type=std_logic lab=hold_r_b}
+C {lab_pin.sym} 870 420 0 1 {name=lh21 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 850 520 0 0 {name=Mhold_inv1_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 870 490 0 1 {name=lh22 sig_type=std_logic lab=hold_r_b}
+C {lab_pin.sym} 830 520 0 0 {name=lh23 sig_type=std_logic lab=slow}
+C {lab_pin.sym} 870 550 0 1 {name=lh24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 870 520 0 1 {name=lh25 sig_type=std_logic lab=vss}
+T {two inverters square the RC ramp} 790 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 420 0 0 {name=Mhold_inv2_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 390 0 1 {name=lh26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 420 0 0 {name=lh27 sig_type=std_logic lab=hold_r_b}
+C {lab_pin.sym} 1120 450 0 1 {name=lh28 sig_type=std_logic lab=hold_r}
+C {lab_pin.sym} 1120 420 0 1 {name=lh29 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 520 0 0 {name=Mhold_inv2_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 490 0 1 {name=lh30 sig_type=std_logic lab=hold_r}
+C {lab_pin.sym} 1080 520 0 0 {name=lh31 sig_type=std_logic lab=hold_r_b}
+C {lab_pin.sym} 1120 550 0 1 {name=lh32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 520 0 1 {name=lh33 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 150 720 0 0 {name=Mdum_ip
+W=0.42
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 170 690 0 1 {name=lh34 sig_type=std_logic lab=g_ip}
+C {lab_pin.sym} 130 720 0 0 {name=lh35 sig_type=std_logic lab=hold_r_b}
+C {lab_pin.sym} 170 750 0 1 {name=lh36 sig_type=std_logic lab=g_ip}
+C {lab_pin.sym} 170 720 0 1 {name=lh37 sig_type=std_logic lab=vss}
+T {half-size dummy takes back the tie charge} 90 765 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 720 0 0 {name=Mdum_in
+W=0.42
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 690 0 1 {name=lh38 sig_type=std_logic lab=g_in}
+C {lab_pin.sym} 380 720 0 0 {name=lh39 sig_type=std_logic lab=hold_r_b}
+C {lab_pin.sym} 420 750 0 1 {name=lh40 sig_type=std_logic lab=g_in}
+C {lab_pin.sym} 420 720 0 1 {name=lh41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 650 720 0 0 {name=Mdum_qp
+W=0.42
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 670 690 0 1 {name=lh42 sig_type=std_logic lab=g_qp}
+C {lab_pin.sym} 630 720 0 0 {name=lh43 sig_type=std_logic lab=hold_r_b}
+C {lab_pin.sym} 670 750 0 1 {name=lh44 sig_type=std_logic lab=g_qp}
+C {lab_pin.sym} 670 720 0 1 {name=lh45 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 720 0 0 {name=Mdum_qn
+W=0.42
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 690 0 1 {name=lh46 sig_type=std_logic lab=g_qn}
+C {lab_pin.sym} 880 720 0 0 {name=lh47 sig_type=std_logic lab=hold_r_b}
+C {lab_pin.sym} 920 750 0 1 {name=lh48 sig_type=std_logic lab=g_qn}
+C {lab_pin.sym} 920 720 0 1 {name=lh49 sig_type=std_logic lab=vss}
+C {capa.sym} 1300 420 0 0 {name=Cwire_hold_r
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {lab_pin.sym} 1300 390 0 0 {name=lh50 sig_type=std_logic lab=hold_r}
+C {lab_pin.sym} 1300 450 0 0 {name=lh51 sig_type=std_logic lab=vss}
