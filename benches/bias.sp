@@ -1,7 +1,7 @@
 wakdet bias bench
 * every bias after enable, from the enable-low state
 
-.param t_en=0.5u
+.param t_en=0.55u
 .param t_tone=1
 .param phase_error=0
 .param fif=1.2e6

@@ -1,6 +1,6 @@
 wakdet drift bench
 
-.param t_en=0.5u
+.param t_en=0.55u
 .param t_tone=100u
 .param phase_error=0
 .param fif=1.2e6
