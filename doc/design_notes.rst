@@ -276,34 +276,36 @@ string in the same run (0.67 to 0.71 mV at tt, 0.49 to 0.53 mV at ss_cold and
      - 789 to 838
    * - gain_loop.phase_margin_deg
      - 77.4
-     -
+     - 76.1 to 79.1
      - 76.6
-     -
+     - 74.7 to 79.1
      - 79.7
-     -
+     - 78.7 to 80.9
    * - gain_loop.dc_phase_margin_deg
      - 93.9
-     -
+     - 93.3 to 94.7
      - 94.9
-     -
+     - 94.1 to 96.2
      - 94.1
-     -
+     - 93.7 to 94.8
    * - cm_loop.phase_margin_deg, precharge low
      - 74.5
-     -
+     - 68.3 to 77.9
      - 70.7
-     -
+     - 62.6 to 74.3
      - 77.0
-     -
+     - 72.4 to 79.7
    * - cm_loop.phase_margin_deg, precharge high
      - 84.2
-     -
+     - 79.4 to 86.2
      - 81.4
-     -
+     - 75.5 to 83.7
      - 85.6
-     -
+     - 82.1 to 87.3
 
-The first cut's gain_emf was 3.98, 4.11 and 3.81 at the three corners.
+The first cut's gain_emf was 3.98, 4.11 and 3.81 at the three corners. The
+loop benches carry no sample rows, so their sample ranges come from a copy of
+the configuration with ``samples = 4`` added to those rows.
 
 The saturation margin is the least of ``|vds| - |vdsat|`` over the eight gain
 devices of the I and Q stages, read from the operating point by device
@@ -321,7 +323,10 @@ Stage current rose from 19.2 to 22.6 uA a half at tt, because the four
 dividers return about 0.8 uA into vbn on top of the booster's 4.5 uA, and the
 tail doubled. The channel draws 162 uA at tt with a 50 mV tone, against 300.
 In the channel bench a 20 mV tone raises busy after 1.80, 1.30 and 2.60 us at
-tt, ss_cold and ff_hot, and vdet settles in 3.76, 4.35 and 3.25 us.
+tt, ss_cold and ff_hot, and vdet settles in 3.76, 4.35 and 3.25 us. The flag
+bench reads 22.8, 21.4 and 25.3 dBmV at the three corners, and 20.0 to
+21.1 dBmV in the four ss_cold samples, where the first cut read as low as
+14.8 dBmV.
 
 The release now happens twice, and each time the rectifier gates step by a few
 mV. bias_settling therefore reads 2.65 us at tt, 3.60 us at ss_cold and
