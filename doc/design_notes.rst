@@ -326,7 +326,8 @@ In the channel bench a 20 mV tone raises busy after 1.80, 1.30 and 2.60 us at
 tt, ss_cold and ff_hot, and vdet settles in 3.76, 4.35 and 3.25 us. The flag
 bench reads 22.8, 21.4 and 25.3 dBmV at the three corners, and 20.0 to
 21.1 dBmV in the four ss_cold samples, where the first cut read as low as
-14.8 dBmV.
+14.8 dBmV. The ripple row, at three corners, two amplitudes and eight
+samples, reads 0.19 to 0.56%.
 
 The release now happens twice, and each time the rectifier gates step by a few
 mV. bias_settling therefore reads 2.65 us at tt, 3.60 us at ss_cold and
