@@ -7,9 +7,11 @@ microseconds of a tone appearing at a 1.2 MHz IF, whether the channel holds
 energy above a calibrated threshold, so that the node can scan channels
 quickly and return to sleep.
 
-Every figure on this page comes from the schematic with estimated wire loads,
-from the ``signoff run`` named in the results table. No figure comes from an
-extracted layout or from the real-number model yet, because neither exists.
+Every figure on this page comes from the ``signoff run`` named in the results
+table. The rectifier core is simulated from its extracted layout and every
+other block from its schematic with estimated wire loads, so each figure is
+marked "schematic, core extracted". No figure comes from the real-number
+model yet, because it does not exist.
 
 Operation
 ---------
@@ -18,18 +20,21 @@ Each gain stage is a pair of capacitively coupled inverter amplifiers with
 resistive feedback, one for each input of a differential pair. R_in is
 20 kOhm and R_f 132 kOhm, so the gain from the 2 kOhm source EMF to a
 rectifier gate is about 4. A replica half and an error amplifier set vbp so
-that an inverter biased from vbn and vbp sits at vdd/2.
+that an inverter biased from vbn and vbp sits at vdd/2, and each half has a
+slow DC loop of its own through its NMOS gate bias, which holds its output at
+the replica level without touching the gain at the IF.
 
 The four gain outputs are coupled through 1 pF to four sub-threshold
 nfet_01v8 devices biased at vgb. Each carries I_B*exp(v/(n*V_T)), so the
 summed current is 4*I_B*I0(x) with x the gate amplitude over n*V_T. Because
 I and Q are in quadrature, the terms at twice the IF cancel in the sum. Four
-replica devices at vgb carry the no-signal current. PMOS mirrors fold the
-signal current into R_L (32 res_high_po units) and two filter poles of about
-0.8 us, and the replica current into a 24-unit resistor under a 32-unit
-string. Tap k of the string sits at (24 + k)/32 of the no-signal vdet, so one
-DAC step is V_L/32 at every corner and the threshold follows n*V_T, which the
-PTAT bias makes track temperature.
+replica devices at vgb carry the no-signal current. The sixteen devices of
+the core are drawn as a common-centroid array of 32 fingers with dummies.
+PMOS mirrors fold the signal current into R_L (32 res_high_po units) and two
+filter poles of about 0.8 us, and the replica current, at eight times its
+value, into a string whose steps are 16 units in parallel. One DAC step is
+therefore V_L/64 at every corner, the no-signal level sits near code 12, and
+the threshold follows n*V_T, which the PTAT bias makes track temperature.
 
 A comparator compares vdet with the DAC output at each rising clock edge. A
 continuous preamplifier (pfet_01v8_lvt pair, res_high_po loads) keeps the
@@ -51,29 +56,35 @@ enable.
      - Action
    * - Precharge
      - 0 to 17
-     - Inputs shorted; gate-bias resistors of the gain stages and the
-       rectifier bypassed while the biases start
+     - Inputs shorted; x and the output of each gain half tied to its input,
+       gate biases tied, rectifier gates tied to vgb while the biases start
    * - Wait
      - 18 to 99
-     - Inputs shorted; vdet and the replica settle
+     - Inputs shorted; the gain stages' gate ties open about 0.7 us and the
+       rectifier gate ties about 1.4 us after precharge ends; vdet and the
+       replica settle
    * - Search
      - 100 to 139
      - Five bits of eight cycles each find the lowest code k0 at which the
-       comparator does not trip; code[4:0] shows the code under test
+       comparator does not trip; a bit counts as tripping when at least three
+       of its last five decisions trip; code[4:0] shows the code under test
    * - Hold
      - 140
-     - margin[2:0] is sampled and min(k0 + margin, 31) is held; the short
-       is released
+     - margin[2:0] is sampled and min(k0 + margin, 31) is held and shown on
+       code[4:0]; the short is released
    * - Guard
      - 141 to 150
      - The release settles; busy stays low
    * - Run
      - from 151
-     - busy follows the comparator through two flip-flops
+     - busy rises on the first decision that trips; the DAC then drops one
+       step (never below k0 + 1) until 16 decisions in a row do not trip,
+       and busy falls with it
 
 Calibration ends 15.1 us after the synchronised enable. The no-signal level
-sits at code 8, so offsets from -8 to +23 steps, less the margin, are
-calibrated.
+sits near code 12, so offsets from -12 to +19 steps of V_L/64, less the
+margin, are calibrated. The benches use margin 4. A state outside the
+sequence returns the logic to precharge.
 
 Electrical characteristics
 --------------------------

@@ -455,8 +455,9 @@ Each gain half now has DC feedback through its own NMOS gate bias. The far
 end of Rbn is a node f instead of vbn. Ra (257 kOhm) ties f to vbn and Rfb
 (1.46 MOhm) ties it to the half's output, so f carries 15% of the output, and
 C_f (1.25 pF to vbn) low-passes it with 0.27 us. In wakdet_cmbias the replica
-NMOS, Mvbn and the error-amplifier tail take their gate from frep, which Ra_rep
-and Rfb_rep divide from vbn and rep in the same ratio. The replica resistors
+NMOS and Mvbn take their gate from frep, which Ra_rep and Rfb_rep divide from
+vbn and rep in the same ratio (the error amplifier's tail, first on frep as
+well, now takes vbn; see Integration below). The replica resistors
 are four times those of a half because the replica is one device unit against
 four. frep is therefore the NMOS gate bias, and vbn sits below it (0.608 V
 against 0.652 V at tt). A half whose output equals the replica level has its
