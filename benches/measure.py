@@ -441,21 +441,27 @@ def flag(folder, vdd):
     threshold = (tripped + untripped) / 2
     print(f"threshold between {1e3 * untripped:.3f} and {1e3 * tripped:.3f} mV over the quiet level")
     report("threshold_mv", 1e3 * threshold)
-    above = [index for index, value in enumerate(settled) if value - quiet_level >= threshold]
+
+    # extrapolate each stair's tail, at most 10% of its rise; a stair that has
+    # more to come cannot serve as a bound
+    final = []
+    for (begin, end, _), value in zip(runs, settled):
+        try:
+            final.append(settled_final(time, vdet, end - 10e-9, SETTLE_WINDOW / 3, value - quiet_level, extrapolate=True))
+        except MeasureError:
+            final.append(None)
+    above = [index for index, value in enumerate(final) if value is not None and value - quiet_level >= threshold]
     if not above:
-        raise MeasureError("busy rose below every settled stair")
+        raise MeasureError("busy rose above every settled stair")
     upper = above[0]
+    lower = upper - 1
     if upper == 0:
         raise MeasureError("the first stair is already above the threshold")
-    lower = upper - 1
+    if final[lower] is None:
+        raise MeasureError(f"the stair under the threshold ({1e3 * runs[lower][2]:.3f} mV) has not settled")
     if rise < runs[upper][0]:
         raise MeasureError("busy rose before the stair that crosses the threshold")
-    # extrapolate the two stairs' tails, at most 10% of each
-    for index in (lower, upper):
-        settled[index] = settled_final(time, vdet, runs[index][1] - 10e-9, SETTLE_WINDOW / 3,
-                                       settled[index] - quiet_level, extrapolate=True)
-    if not settled[lower] - quiet_level < threshold <= settled[upper] - quiet_level:
-        raise MeasureError("the settled stairs do not bracket the threshold")
+    settled = final
 
     # interpolate the static curve in log-log
     low, high = settled[lower] - quiet_level, settled[upper] - quiet_level

@@ -457,6 +457,12 @@ class Flag(unittest.TestCase):
             self.assertEqual(figures["held_code"], 11)
             self.assertEqual(figures["busy_quiet"], 0)
 
+    def test_threshold_between_a_stair_and_its_settled_value(self):
+        # the 10 mV stair ends 0.06 mV under the threshold it would settle above
+        status, figures = run_bench("flag", "flag.txt", flag_record(9.9, 1.3e-6, 0.6e-6))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["level_dbmv"], 20 * math.log10(9.9), delta=0.1)
+
     def test_quiet_drift_in_steps(self):
         status, figures = run_bench("flag", "flag.txt", flag_record(8.0, search_drift=0.9e-3))
         self.assertEqual(status, 0)
