@@ -7,7 +7,7 @@ wakdet ripple bench
 * times the CPU time for no other figure.
 .param amp=0.02
 .param t_en=0.55u
-.param t_tone=10u
+.param t_tone=8u
 .param t_clock=17.5u
 .param t_stop=21u
 .param phase_error=2
