@@ -714,3 +714,43 @@ Rectifier gates released onto a moving gain output
    0.35 mV through the search in samples 1 and 2, against 2.38 and 0.66 mV
    before (``signoff sim signoff/wakdet.toml drift --corner ss_cold --samples
    2``, schematic).
+
+Bias settling, third attempt
+   With the rectifier gate ties held past the gain outputs' release, the
+   bias bench reads 2.64 us at tt, 3.01 us at ss_cold and 2.63 us at ff_hot
+   (``signoff run``, schematic with the core extracted). The rectifier gates
+   stay on vgb, but the gain stage's own gate ties open about 2.6 us after
+   enable, and that step pulls vgb, the replica current and the string (tap12
+   and rtop are the last to settle). The first attempt lengthened precharge
+   to 18 cycles (2.57 us at ss_cold), and the second added the vgb boost, the
+   reference kick, the low parking of the load and the vl preset (2.65, 3.60
+   and 2.56 us once the gain stage's DC loop was in). The row stays pending.
+   Moving every release before 1.5 us would need the gain stage's DC loop to
+   settle within about 0.5 us, which its 0.27 us C_f and 14 dB of loop gain do
+   not give.
+
+Flag stairs read before they settle
+   At ss_cold two samples failed the flag measurement: the stair just under
+   the threshold ended 0.2 mV short of the threshold it would settle above, so
+   busy rose only on the next stair and the settled values did not bracket
+   the threshold. The stairs are now chosen from their extrapolated settled
+   values, and a stair that cannot be extrapolated within a tenth of its rise
+   cannot serve as a bound. The two samples read 17.90 and 17.98 dBmV.
+
+Ripple window before vdet settled at ss_cold
+   At ss_cold the step to a 20 mV tone still had 1.8% to come when the clock
+   started, 7.5 us after the tone, so 16 of the 48 ripple runs gave no value.
+   The tone now starts at 8 us instead of 10 us, 9.5 us before the clock, and
+   the ss_cold runs read 0.38 to 0.43% at 20 mV and 0.28 to 0.31% at 50 mV
+   (samples 1 and 2).
+
+Comparator threshold in the run differs from the search
+   In tt sample 1 the search held code 17 with vdet 1.7 steps above tap12,
+   yet in the run busy rose with vdet 5.3 mV under tap17, about 1.8 steps
+   early, so the flag level reads 15.84 dBmV against 19.1 to 20.3 dBmV in the
+   other tt samples. During the search the same comparator had not tripped
+   with vdet 2 mV above tap13. Its effective offset therefore depends on the
+   history of its decisions (alternating in the search, a long run of zeros
+   before the tone), by about 7 mV in this sample. The comp bench judges the
+   nominal comparator only, and no cause is shown yet. This sample alone
+   takes the flag window from about 5.7 dB to 7.31 dB.
