@@ -89,8 +89,12 @@ sequence returns the logic to precharge.
 Electrical characteristics
 --------------------------
 
-All figures are from the schematic with estimated wire loads, in the CI run of commit 064caa7 (``bash .ci/run`` in a clean clone on 8 cores, 2,739 s). Rows with samples give the range over the fixed-seed
-mismatch samples.
+All figures are from the CI run of commit 24cbdac (``bash .ci/run`` in a clean
+clone on 8 cores, 2,080 s), on the schematic with estimated wire loads and the
+rectifier core simulated from its extracted layout. Rows with samples give the
+range over the fixed-seed mismatch samples. The flag window is 7.30 dB
+(15.84 to 23.15 dBmV) against 8 dB, and the flag level's noise spread,
+estimated from .noise, is 0.24 to 0.31 dB (1 sigma).
 
 .. list-table::
    :header-rows: 1
@@ -102,77 +106,89 @@ mismatch samples.
      - ff_hot
      - Limit
    * - Detection time
-     - busy after a 20 mV tone starts, margin 3
-     - 1.50 us
+     - busy after a 20 mV tone starts, margin 4
      - 1.30 us
-     - 3.40 us
+     - 1.10 us
+     - 1.60 us
      - at most 8 us
+   * - Detection time, other supply end
+     - at 1.62 and 1.98 V (tt), 1.98 V (ss_cold), 1.62 V (ff_hot)
+     - 1.20 and 1.00 us
+     - 1.00 us
+     - 1.40 us
+     - at most 8 us (project rows)
    * - Settling time
-     - vdet within 10% of its step, 20 mV
+     - vdet within 10% of its step, 20 mV, core extracted
      - 3.77 us
-     - 4.56 us
-     - 3.25 us
+     - 4.36 us
+     - 3.35 us
      - at most 8 us
    * - Output rise
      - 5 to 50 mV
-     - 317 mV
-     - 449 mV
-     - 220 mV
+     - 341 mV
+     - 466 mV
+     - 244 mV
      - at least 150 mV
    * - Least output step
      - between rising amplitudes, 5 to 50 mV
-     - 2.5 mV
-     - 3.9 mV
-     - 1.8 mV
+     - 2.62 mV
+     - 3.20 mV
+     - 2.04 mV
      - at least 0
    * - Ripple
-     - 2 degrees I/Q error, 20 and 50 mV, 8 samples, comparator in reset
-     - 0.32 to 0.48%
-     - 0.49 to 0.76%
-     - 0.19 to 0.45%
+     - 2 degrees I/Q error, 20 and 50 mV, 8 samples, comparator clocked at the end
+     - 0.37 to 0.93%
+     - 0.23 to 0.46%
+     - 0.51 to 1.95%
      - at most 3%
-   * - Ripple, comparator clocked
-     - whole channel, 20 mV
-     - 0.65%
-     - 0.36%
-     - 1.66%
+   * - Ripple, whole channel
+     - 20 mV, clocked throughout
+     - 0.76%
+     - 0.72%
+     - 1.51%
      - at most 3% (project row)
    * - Flag level
-     - margin 3, 4 samples
-     - 16.7 to 21.1 dBmV
-     - 14.8 to 16.4 dBmV
-     - 23.0 to 25.4 dBmV
-     - window at most 8 dB (not met, 10.6 dB)
+     - margin 4, 4 samples (ff at 1.62 V: 22.39 to 22.84 dBmV)
+     - 15.84 to 20.30 dBmV
+     - 17.45 to 17.98 dBmV
+     - 21.70 to 23.15 dBmV
+     - window at most 8 dB; highest at most 24 dBmV (project row)
    * - Bias settling
      - every bias within 1% after enable
-     - 1.91 us
-     - 2.57 us
-     - 1.92 us
-     - at most 2 us (not met at ss_cold)
-   * - Supply current
-     - calibrated, clock running, 50 mV tone
-     - 136 uA
-     -
-     -
-     - at most 300 uA at tt
+     - 2.64 us
+     - 3.01 us
+     - 2.63 us
+     - at most 2 us (not met)
    * - Noise margin
      - margin over rms noise, estimate from .noise
-     - 18.2 sigma
-     - 15.8 sigma
-     - 20.9 sigma
+     - 16.0 sigma
+     - 14.0 sigma
+     - 18.1 sigma
      - at least 6 sigma
    * - Gain-stage phase margin
      - loaded by the rectifier
-     - 78 deg
-     - 76 deg
-     - 81 deg
+     - 77.7 deg
+     - 76.9 deg
+     - 79.9 deg
+     - at least 45 deg
+   * - Gain-stage DC-loop phase margin
+     - 
+     - 93.8 deg
+     - 94.8 deg
+     - 94.0 deg
+     - at least 45 deg (project row)
+   * - Replica-loop phase margin
+     - precharge low
+     - 73.6 deg
+     - 68.0 deg
+     - 76.5 deg
      - at least 45 deg
    * - Replica-loop phase margin
-     -
-     - 76 deg
-     - 77 deg
-     - 76 deg
-     - at least 45 deg
+     - precharge high
+     - 83.7 deg
+     - 79.9 deg
+     - 85.1 deg
+     - at least 45 deg (project row)
    * - PTAT current after start-up
      - supply ramp from zero over 100 us
      - 1.54 uA
@@ -181,9 +197,9 @@ mismatch samples.
      - at least 0.5 uA
    * - Gain to the rectifier gate
      - 1.2 MHz, from the source EMF
-     - 3.98
-     - 4.11
-     - 3.81
+     - 4.08
+     - 4.15
+     - 3.96
      - 3.5 to 4.5 (project row)
    * - Input short resistance
      - at mid-supply
@@ -191,30 +207,46 @@ mismatch samples.
      - 141 Ohm
      - 21 Ohm
      - at most 200 Ohm (project row)
+   * - Supply current
+     - calibrated, clock running, 50 mV tone
+     - 162 uA
+     -
+     -
+     - at most 300 uA at tt
 
 Plots
 -----
 
 .. figure:: channel_tt.png
 
-   The whole channel at tt with a 20 mV tone from 17 us: the search ends near
-   14.6 us, and busy rises once vdet crosses the held threshold.
-   Schematic, the CI run of commit 064caa7 (``bash .ci/run`` in a clean clone on 8 cores, 2,739 s), channel bench at tt.
+   The whole channel at tt with a 20 mV tone from 17 us. The search runs from
+   10.7 to 14.7 us, the held threshold is code 17, and busy rises once, 1.3 us
+   after the tone starts, as the DAC drops one step for the hysteresis.
+   Schematic with the core extracted, the CI run of commit 24cbdac
+   (``bash .ci/run`` in a clean clone on 8 cores, 2,080 s), channel bench at tt.
 
 .. figure:: sweep.png
 
    vdet against tone amplitude at the three corners, mean over the last
-   three IF periods of each 5 us step, comparator held in reset.
-   Schematic, the CI run of commit 064caa7 (``bash .ci/run`` in a clean clone on 8 cores, 2,739 s), sweep bench.
+   three IF periods of each 5 us step, comparator held in reset. Schematic
+   with the core extracted, the same CI run, sweep bench.
 
-Both plots are written by benches/plots.py from the data files of the run
-named.
+.. figure:: rect_core_layout.png
+
+   The rectifier core as ``make layout`` draws it: sixteen units of two
+   fingers of W 15 um and L 1.2 um in a 4 x 8 common-centroid array with a
+   ring of dummies and a substrate ring, 5,852 um2. ``make layout-plot``
+   writes the picture.
+
+The first two plots are written by benches/plots.py from the data files of
+the run named.
 
 Limitations of this version
 ---------------------------
 
-The rectifier core is not drawn yet, so the settling row, which the
-specification sets with the core extracted, is judged on the schematic. The
-real-number model, the logic's own bench, reset test and flow, and the
-planted faults are not built. Every open item is listed in signoff/pending,
-which each CI run prints.
+Bias settling misses its 2 us limit (3.01 us at ss_cold), and the flag window
+keeps only 0.69 dB of the 1 dB spare that the design aims at, because one
+mismatch sample of the comparator flags low at tt. The real-number model, the
+logic's own bench, reset test and flow, and two of the four planted faults are
+not built. Every open item is listed in signoff/pending, which each CI run
+prints.

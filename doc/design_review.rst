@@ -83,3 +83,156 @@ named under the table.
 
 Results are from the CI run of commit 064caa7 (``bash .ci/run`` in a clean clone on 8 cores, 2,739 s).
 
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first transistor-level cut, the plan as revised after it, and the
+threshold plan were each reviewed by reading, calculation and runs outside
+the benches. The rows below give each finding with the fix that the design
+now carries and its result. Results are from the CI run of commit 24cbdac
+(``bash .ci/run`` in a clean clone on 8 cores, 2,080 s), on the schematic with
+the rectifier core simulated from its extracted layout, unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 22 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR-10
+     - A gain half has no DC feedback, so after precharge it drifts to its own level (about 120 mV sigma from the replica at ss_cold) with a 5 to 9 us slow mode, through the search and after it.
+     - fatal
+     - Each half's NMOS gate takes its DC from a node f that divides its own output and vbn (15%), low-passed by C_f, so a DC loop of 14 dB holds every output at the replica level and settles in about 1 us while staying 24 to 32 dB down at the IF. The gate ties stay on about 0.7 us past precharge.
+     - Project rows search_drift and quiet_drift (flag bench, whole channel, no tone, 3 corners x 4 samples, at most a quarter of the measured DAC step), drift rows of the drift bench (gain, rectifier and load alone, 3 corners x 4 samples), gain_saturation (least vds - vdsat of the eight gain devices, at least 125 mV, 4 samples) and gain_dc_stability (DC loop phase margin).
+     - Met. Whole channel, no tone, 3 corners x 4 samples: search_drift at most 0.21 steps, quiet_drift at most 0.16 steps. Drift bench: search 0.01 to 0.35 mV, hold 0.0004 to 0.043 mV, each under a quarter step. gain_saturation at least 696 mV; DC-loop phase margin 93.8 degrees at worst.
+   * - DR-11
+     - vgb is still charging the coupling and gate capacitance when precharge releases at ss_cold, so the rectifier gates start 9 mV short and the search starts low.
+     - serious
+     - A boost mirror adds 2.2 to 3.1 times ibias_rect to vgb for the first 0.15 to 0.22 us after enable, timed by an RC of kit parts and a kit buffer, and the reference starts from a kick on its start-up node. The rectifier gate ties open about 1.4 us after precharge, once the gain outputs have settled.
+     - Locked row bias_settling (bias bench); the channel bench prints vdet minus the code-12 tap just before the search; search_drift.
+     - Not met as bias_settling (see DR-12), in signoff/pending. vdet minus tap12 just before the search: -0.15, -0.05 and -0.16 mV at tt, ss_cold and ff_hot (nominal, channel bench), under a tenth of a step.
+   * - DR-12
+     - The bias bench missed d_rep, d_sig, the string top and the comparator's bias, and read each final value as the mean of the last 0.5 us of an 8 us record, so a slow tail read early. d_rep was parked at vdd.
+     - serious
+     - The bench probes 19 bias nodes over 16 us and the measurement takes each final value from three windows at the end, failing when the implied tail exceeds a tenth of the band. d_sig and d_rep are parked at vss behind a header, and vl is preset to tap12 at enable.
+     - Locked row bias_settling; unit tests with a slow tail that must fail.
+     - Not met: bias_settling 3.01 us at worst; the gain stage's gate ties open 2.6 us after enable and the step moves vgb, the replica and the string. Three attempts are recorded in the design notes; in signoff/pending.
+   * - DR-13
+     - The flag-window budget assumed n*V_T of 27 and 41 mV; the first cut has 32 and 50 mV, so one step of calibration error reached 8 dB.
+     - serious
+     - DAC steps of V_L/64 (16 units in parallel a step at 8 times the replica current), the no-signal level at tap12 and margin 4.
+     - Flag rows at 3 corners x 4 samples and flag_window_db.
+     - flag_window_db 7.30 dB, met against 8 dB; 1 dB of spare is not reached (goal flag_window_spare_db, in signoff/pending), because tt sample 1 flags 2.6 steps low.
+   * - DR-14
+     - dac and code read 0 for the hold cycle, and stray phase encodings had no way out.
+     - minor
+     - dac and code show the saturated sum from the hold cycle on; any other encoding restarts at precharge.
+     - Code traces of the channel bench (no cycle at 0 after the search); the logic bench is not built yet.
+     - dac and code read in the channel records: no cycle at code 0 after the search starts at any corner. The restart from a stray encoding is not simulated yet (logic bench not built).
+   * - DR-15
+     - The ripple bench held the comparator in reset and removed a fitted line, and the channel's final value came from the last three IF periods, so neither the kickback nor a slow tail was judged.
+     - serious
+     - The ripple bench clocks the comparator through the real DAC at code 16 for the last 3.5 us, after vdet is shown settled, and takes the peak-to-peak with nothing removed. Every final value comes from the settled-tail test.
+     - Locked row ripple (3 corners x 2 amplitudes x 8 samples); channel settling; unit tests with a slow tail and a known ripple.
+     - Met: ripple at most 1.95% over 48 runs with the comparator clocked; settling 4.36 us at worst with the final value shown settled.
+   * - DR-16
+     - The flag ramp started at 5 mV, vdet had not settled, and the detector's lag was a guessed constant.
+     - serious
+     - After 20 quiet microseconds the tone steps up in 3 dB stairs of 5 us from a few dB under the corner's lowest expected level. The threshold is read from vdet at the deciding evaluation and the level from the static curve through the settled stairs, so the lag does not enter.
+     - Unit test with a two-pole detector of known level (read back within 0.05 dB); flag rows.
+     - Met: the unit tests read the known levels back within 0.05 dB; flag levels 15.84 to 23.15 dBmV over 3 corners x 4 samples.
+   * - DR-17
+     - CI took 2,739 s on 8 cores before the layout, model, flow and faults.
+     - serious
+     - A per-run time table; the quiet rows share the flag record; the ripple is clocked only for its last 3.5 us; faults aimed at short rows.
+     - The wall time of .ci/run in the README.
+     - Not met: see the README's time table; in signoff/pending (ci_time).
+   * - DR-18
+     - Clocking all 48 ripple runs would take about 8,500 CPU seconds.
+     - serious
+     - The comparator runs only for the last 3.5 us of each unclocked ripple run, in the same run and sample, so the kick is measured on the real vdet rather than bounded.
+     - Locked row ripple; the per-run time table.
+     - Met: a ripple run costs 53 s of CPU on average and 73 s at most (README time table).
+   * - DR-19
+     - Steps of R_u/2 at the replica current bring back taps of 108 to 167 kOhm.
+     - serious
+     - The string stays at 8 times the replica current with 16 R_u in parallel a step, taps 12.7 to 20.2 kOhm.
+     - comp bench at code 16: decisions at plus and minus one and one third of a step, and the DAC's 15-step move to a quarter step.
+     - Met: comp_plus_step, comp_minus_step, comp_high_input and comp_hold at every corner, kick 0.63 to 1.14 mV, 15-step move to a quarter step within 131 to 200 ns.
+   * - DR-20
+     - Margin 3 with V_L/64 steps tolerates only 0.82 step of error.
+     - serious
+     - Margin 4 in the channel, flag and noise benches.
+     - Flag rows, flag_window_db, flag_level_below_20mv; noise_margin at code 16.
+     - Met: highest flag level 23.15 dBmV; noise_margin at least 14.0 sigma at code 16.
+   * - DR-21
+     - Mirroring each signal unit's replica through the centre of a 4 x 4 array cannot put the signal group's centroid at the centre.
+     - serious
+     - Each unit is two fingers of W 15 um at positions mirrored through the centre of a 4 x 8 array, with a ring of dummies; the placement table is in the design notes.
+     - signoff/wakdet_rect_core.toml: DRC (KLayout and Magic), LVS, extraction, and the signal-to-replica ratio row (3 corners x 8 samples).
+     - Met: wakdet_rect_core.toml SIGNOFF PASS, signal-to-replica ratio 0.987 to 1.022 over 24 extracted runs.
+   * - DR-22
+     - With precharge high the floating outputs load vbp with about 5 pF, and holding vbn and vbp within 0.1 mV still leaves mV on the gain outputs.
+     - minor
+     - The replica loop's margin is shown with precharge high; the gate ties open after the outputs settle.
+     - Project row cm_stability_precharge; search_drift.
+     - Met: cm_stability_precharge at least 79.9 degrees; cm_stability at least 68.0 degrees.
+   * - DR-23
+     - A circuit fault aimed at model_agreement cannot fail it, because the model takes its parameters from the same circuit.
+     - serious
+     - The model-moving fault belongs to the model's work and will be aimed at a row with a fixed limit (gain_to_gate).
+     - Not built: the model and its fault are listed in signoff/pending.
+     - Not built (signoff/pending: fault_circuit_model).
+   * - DR-24
+     - busy chattered near the threshold, so its first rising edge read 0.2 to 0.4 us early, and at ff with 1.62 V busy was low at the end of the tone.
+     - serious
+     - Detection is the time after which busy stays high to the end of the tone, and a record that ends low fails. The logic lowers the DAC one step on the falling-edge sample that trips, releases it after 16 decisions that do not trip, and never drops below k0 + 1.
+     - Project rows busy_single_rise (every corner and both supply ends); unit tests with a chattering record.
+     - Met: one rising edge of busy at every corner and at the other supply end of each.
+   * - DR-25
+     - When hot the threshold in input terms grows with n*V_T, so a 20 mV tone settled only 2 to 3 mV above it.
+     - fatal
+     - The finer steps and margin 4 keep the highest flag level under 24 dBmV.
+     - Project rows flag_level_below_20mv (3 corners x 4 samples) and flag_level_below_20mv_low_supply (ff, 1.62 V, 4 samples); whole-channel rows at the other supply end of every corner.
+     - Met: flag_level_below_20mv at most 23.15 dBmV, and 22.84 dBmV at ff with 1.62 V.
+   * - DR-26
+     - The channel bench's step control decided comparator outcomes: tightened, the held code at the hot corner moved.
+     - serious
+     - The converge bench runs the search twice, at the channel bench's control and at xtrtol 1 with reltol 1e-4, and counts a differing decision unless vdet sat within a tenth of a step of its DAC output there.
+     - Project row search_converged at ff_hot.
+     - Met: the same five trial codes and held code 17 at both controls at ff_hot; the last bit's vdet was 0.06 step from its DAC output, so it would have counted as noise had it changed.
+   * - DR-27
+     - The hot end of the flag window is ff at 1.62 V, not ff_hot.
+     - serious
+     - The highest-flag-level row also runs at ff with 1.62 V.
+     - flag_level_below_20mv_low_supply; gain_to_gate at the crossed corners (make crossings).
+     - Met: ff at 1.62 V flags at most 22.84 dBmV, under ff_hot's 23.15 dBmV. gain_to_gate holds at every crossed corner (make crossings).
+   * - DR-28
+     - Comparator noise alone can take half a fine step in 19% of calibrations, and no transient shows it.
+     - serious
+     - The search keeps a bit when at least three of its five settled decisions trip; the noise bench prints the flag level's spread estimated from .noise.
+     - noise bench: margin_sigma (locked row noise_margin) and flag_noise_db.
+     - Estimate from .noise: the flag level's 1-sigma spread is 0.31 dB at worst. No transient shows noise, so the vote is not exercised by noise in CI.
+   * - DR-29
+     - One step of hysteresis a cycle late does not give one edge; with margin 0 one trip latches busy, and at k0 = 0 the code wraps.
+     - serious
+     - The DAC drops from the falling-edge sample that trips, busy falls after 16 quiet decisions, and the drop never goes below k0 + 1, in 6-bit arithmetic.
+     - busy_single_rise rows; the logic bench with margins 0 and 1 and k0 = 0 is not built yet.
+     - Met for the flag and channel runs (one edge each). Margins 0 and 1 and k0 = 0 are not simulated yet (logic bench not built).
+   * - DR-30
+     - The bench table with the crossing rows passes the 14,400 CPU seconds of 30 minutes on 8 cores.
+     - serious
+     - Per-run time table in the README; the quiet rows share the flag records; a flag window per corner; the convergence check as one search-only command bench.
+     - The per-run table and the wall time in the README.
+     - The per-run time table is in the README.
+   * - DR-31
+     - The drift went on after calibration, so at ss_cold two samples raised busy with a 3.5 mV tone.
+     - fatal
+     - The DC loop of DR-10 and the late release of the rectifier gates.
+     - Project rows quiet_busy and quiet_drift (no tone, 20 us after calibration, 3 corners x 4 samples).
+     - Met: quiet_busy is 0 and quiet_drift at most 0.16 steps in all 12 runs.

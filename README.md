@@ -41,7 +41,73 @@ common-centroid array by a Magic script and simulated from its extraction.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The table below is spec/table.md of the CI run of commit 24cbdac (`bash .ci/run`
+in a clean clone on 8 cores, 2,080 s). Every figure comes from the schematic
+with estimated wire loads, except that the rectifier core is simulated from its
+extracted layout in every bench of the channel; signoff labels such mixed
+runs "on the schematic". None comes from the model. The verdict of that run is
+SIGNOFF OPEN for wakdet.toml and SIGNOFF PASS for wakdet_rect_core.toml (DRC in
+KLayout and Magic, LVS, extraction, and the signal-to-replica ratio 0.987 to
+1.022 over 3 corners x 8 samples). The rows listed in signoff/pending are unmet
+or not built yet, and everything else is met. The flag window, the goal
+flag_window_db, is 7.30 dB (15.84 to 23.15 dBmV) against 8 dB.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Busy flag after a 20 mV tone starts, whole channel at typical | at most 8 | 1.2993 | us | tt | 1.2993 | 1.2993 | met on the schematic |
+| Busy flag after a 20 mV tone starts, whole channel | at most 8 | 1.5987 | us | ff_hot | 1.0994 | 1.5987 | met on the schematic |
+| Output within 10% of its final value after a 20 mV tone starts, core extracted | at most 8 | 4.36 | us | ss_cold | 3.3496 | 4.36 | met on the schematic |
+| Output ripple, peak to peak, as a share of the output step, with 2 degrees of I/Q phase error | at most 3 | 1.95 | % | ff_hot amp=0.02 sample 8 | 0.23122 | 1.95 | met on the schematic |
+| Output rise as the input goes from 5 to 50 mV | at least 150 | 244.21 | mV | ff_hot | 244.21 | 466.13 | met on the schematic |
+| Least output step between rising input amplitudes from 5 to 50 mV | at least 0 | 2.0438 | mV | ff_hot | 2.0438 | 3.1954 | met on the schematic |
+| Highest busy-flag level after calibration, for the flag window | at most 33.98 | 23.145 | dBmV | ff_hot sample 3 | 15.844 | 23.145 | met on the schematic (stretch) |
+| Lowest busy-flag level after calibration, for the flag window | at least 13.98 | 15.844 | dBmV | tt sample 1 | 15.844 | 23.145 | met on the schematic (stretch) |
+| Every bias within 1% of its final value after enable | at most 2 | 3.0103 | us | ss_cold | 2.632 | 3.0103 | missed on the schematic |
+| Supply current, calibrated, clock running, 50 mV tone | at most 300 | 162.31 | uA | tt amp=0.05 | 162.31 | 162.31 | met on the schematic |
+| Threshold margin over the rms detector and comparator noise, estimated from .noise | at least 6 | 13.97 | sigma | ss_cold | 13.97 | 18.13 | met on the schematic |
+| Phase margin of the resistive-feedback inverter stage, loaded by the rectifier | at least 45 | 76.921 | deg | ss_cold | 76.921 | 79.933 | met on the schematic |
+| Phase margin of the replica common-mode bias loop | at least 45 | 67.987 | deg | ss_cold | 67.987 | 76.514 | met on the schematic |
+| PTAT reference current after the supply ramps up from zero | at least 0.5 | 1.0989 | uA | ss_cold | 1.0989 | 2.1738 | met on the schematic |
+| Settling time of the real-number model against the transistors | at most 15 |  | % |  |  |  | not measured |
+| Self-checking bench of the calibration logic around the channel model | at most 0 |  | failures |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Worst setup slack of the routed logic at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-route violations of the logic | at most 0 |  | violations |  |  |  | not measured |
+| Output ripple, peak to peak, as a share of the output step, whole channel with the comparator clocked, 20 mV | at most 3 | 1.5097 | % | ff_hot | 0.7157 | 1.5097 | met on the schematic |
+| Busy after calibration with a tone present from enable, whole channel | at least 1 | 1 |  | tt amp=0.02 t_stop=1.9e-05 t_tone=0 | 1 | 1 | met on the schematic |
+| Rising edges of busy after a 20 mV tone starts, whole channel | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Busy flag after a 20 mV tone starts, whole channel at typical process and temperature, each supply end | at most 8 | 1.1988 | us | tt vdd=1.62 | 0.99879 | 1.1988 | met on the schematic |
+| Busy flag after a 20 mV tone starts, whole channel, slow and cold at 1.98 V | at most 8 | 0.99894 | us | ss_cold vdd=1.98 | 0.99894 | 0.99894 | met on the schematic |
+| Busy flag after a 20 mV tone starts, whole channel, fast and hot at 1.62 V | at most 8 | 1.3991 | us | ff_hot vdd=1.62 | 1.3991 | 1.3991 | met on the schematic |
+| Rising edges of busy after a 20 mV tone starts, whole channel at the other supply ends | at most 1 | 1 |  | tt vdd=1.62 | 1 | 1 | met on the schematic |
+| Rising edges of busy after a 20 mV tone starts, slow and cold at 1.98 V | at most 1 | 1 |  | ss_cold vdd=1.98 | 1 | 1 | met on the schematic |
+| Rising edges of busy after a 20 mV tone starts, fast and hot at 1.62 V | at most 1 | 1 |  | ff_hot vdd=1.62 | 1 | 1 | met on the schematic |
+| Search decisions that change when the step control is tightened, unless vdet sat within a tenth of a step of the DAC output | at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
+| Highest busy-flag level, at least 2 dB under a 20 mV tone | at most 24 | 23.145 | dBmV | ff_hot sample 3 | 15.844 | 23.145 | met on the schematic |
+| Highest busy-flag level, fast and hot at 1.62 V, at least 2 dB under a 20 mV tone | at most 24 | 22.838 | dBmV | ff_hot vdd=1.62 sample 4 | 22.39 | 22.838 | met on the schematic |
+| vdet movement between the first and the last decision of the search, no tone | at most 0.25 | 0.20891 | steps | ss_cold sample 1 | 0.0029582 | 0.20891 | met on the schematic |
+| Largest vdet movement in the 20 us after calibration, no tone | at most 0.25 | 0.16296 | steps | ss_cold sample 4 | 0.02119 | 0.16296 | met on the schematic |
+| Busy raised in the 20 us after calibration, no tone | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Replica output above vdd/2 | at most 30 | 5.6485 | mV | ss_cold | 4.1467 | 5.6485 | met on the schematic |
+| Replica output below vdd/2 | at least -30 | 4.1467 | mV | tt | 4.1467 | 5.6485 | met on the schematic |
+| Gain at 1.2 MHz from the source EMF to a rectifier gate | at least 3.5, at most 4.5 | 4.1546 |  | ss_cold | 3.9598 | 4.1546 | met on the schematic |
+| Closed-loop bandwidth of the gain stage into the rectifier | at least 20 | 44.692 | MHz | ss_cold | 44.692 | 67.215 | met on the schematic |
+| vdet step at 20 mV over the I0 law, with n*V_T taken from the 10 mV step | at least 0.8 | 0.98313 |  | ss_cold | 0.98313 | 0.99541 | met on the schematic |
+| Decision is 1 with vdet one step above the DAC output | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Decision is 0 with vdet one step below the DAC output | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Decision is 1 with vdet at 1.05 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| cmp holds its decision through the reset phase | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| On-resistance of each input short at mid-supply | at most 200 | 140.97 | Ohm | ss_cold | 21.204 | 140.97 | met on the schematic |
+| vdet change through the search window, t_en + 10 to 14 us, no tone | at most 0.66 | 0.2746 | mV | tt sample 2 | 0.0075 | 0.2746 | met on the schematic |
+| vdet change through the search window, t_en + 10 to 14 us, no tone | at most 0.48 | 0.3488 | mV | ss_cold sample 4 | 0.2395 | 0.3488 | met on the schematic |
+| vdet change through the search window, t_en + 10 to 14 us, no tone | at most 0.88 | 0.0976 | mV | ff_hot sample 4 | 0.0252 | 0.0976 | met on the schematic |
+| Largest vdet excursion from its value at t_en + 15 us over the next 20 us, no tone | at most 0.66 | 0.0171 | mV | tt sample 2 | 0.0017 | 0.0171 | met on the schematic |
+| Largest vdet excursion from its value at t_en + 15 us over the next 20 us, no tone | at most 0.48 | 0.0428 | mV | ss_cold sample 4 | 0.0338 | 0.0428 | met on the schematic |
+| Largest vdet excursion from its value at t_en + 15 us over the next 20 us, no tone | at most 0.88 | 0.0021 | mV | ff_hot sample 4 | 0.0004 | 0.0021 | met on the schematic |
+| Least \|vds\| - \|vdsat\| of the eight gain devices of the I and Q stages at the operating point | at least 125 | 696.49 | mV | ss_cold sample 1 | 696.49 | 842.53 | met on the schematic |
+| Phase margin of the DC loop of a gain half, output through Rfb and Rbn to the NMOS gate | at least 45 | 93.771 | deg | tt | 93.771 | 94.784 | met on the schematic |
+| Phase margin of the replica common-mode bias loop with precharge high | at least 45 | 79.863 | deg | ss_cold precharge_high=1 | 79.863 | 85.135 | met on the schematic |
 
 ## Getting started
 
@@ -74,7 +140,32 @@ shortest bench at the six crossed corners of supply, temperature and passives
 (doc/crossings.rst). `signoff sim signoff/wakdet.toml BENCH --corner tt` runs
 one bench while you work.
 
-TIMES_PLACEHOLDER
+The whole of `.ci/run` took 2,080 s (35 minutes) on 8 cores in that run,
+over the 30-minute aim, and about 15,200 CPU seconds of simulation, so a
+2-core machine would need about two hours. The table below gives each bench's
+runs in that run, made by `python3 tests/run_times.py build/signoff/wakdet`
+from the run folders' file times (each run is one ngspice thread, so its
+seconds are CPU seconds). The flag runs, 16 records of 57 us with the logic,
+are half of the total.
+
+| Bench | Runs | Seconds in all | Longest run | Longest at |
+|---|---|---|---|---|
+| flag | 16 | 7542 | 543 | ss_cold_sample_4 |
+| ripple | 48 | 2563 | 73 | ff_hot_amp_0.05_sample_5 |
+| channel | 8 | 1853 | 271 | tt_vdd_1.98 |
+| comp | 3 | 1228 | 444 | ss_cold |
+| channel_pre | 6 | 954 | 207 | ff_hot_amp_0.02_t_stop_1.9e-05_t_tone_0 |
+| converge | 1 | 596 | 596 | ff_hot |
+| bias | 3 | 170 | 60 | tt |
+| sweep | 3 | 128 | 48 | tt |
+| drift | 12 | 120 | 12 | tt_sample_4 |
+| startup | 3 | 28 | 9 | tt |
+| gain_op | 15 | 21 | 2 | ss_cold |
+| noise | 3 | 15 | 8 | ss_cold |
+| cm_loop | 6 | 11 | 2 | tt_precharge_high_1 |
+| gain_loop | 3 | 6 | 2 | ss_cold |
+| short | 3 | 1 | 0 | tt |
+| all | 133 | 15236 | | |
 
 ## Layout of the repository
 
