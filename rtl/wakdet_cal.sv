@@ -102,7 +102,14 @@ module wakdet_cal (
 
             case (phase)
                 PRECHARGE: if (cycle == PRECHARGE_END - 1) phase <= WAIT;
-                WAIT:      if (cycle == SAR_START - 1) phase <= SAR;
+                // start every search from a clear state
+                WAIT: if (cycle == SAR_START - 1) begin
+                    phase     <= SAR;
+                    bit_cycle <= '0;
+                    bit_index <= 3'd4;
+                    votes     <= '0;
+                    found     <= '0;
+                end
 
                 // keep a bit when most settled decisions of the code below it trip
                 SAR: begin
@@ -126,12 +133,8 @@ module wakdet_cal (
 
                 // restart from an encoding outside the sequence
                 default: begin
-                    phase     <= PRECHARGE;
-                    cycle     <= '0;
-                    bit_cycle <= '0;
-                    bit_index <= 3'd4;
-                    votes     <= '0;
-                    found     <= '0;
+                    phase <= PRECHARGE;
+                    cycle <= '0;
                 end
             endcase
         end

@@ -243,22 +243,26 @@ class Channel(unittest.TestCase):
                 self.assertEqual(measure.main(["measure.py", "channel"]), 1)
 
 
-def run_bench(bench, name, columns):
+def run_saved(bench, folder):
     from io import StringIO
     from contextlib import redirect_stdout, redirect_stderr
-    with tempfile.TemporaryDirectory() as folder:
-        write_table(folder, name, columns)
-        os.environ["SIGNOFF_DIR"] = folder
-        os.environ["SIGNOFF_VDD"] = "1.8"
-        out = StringIO()
-        with redirect_stdout(out), redirect_stderr(StringIO()):
-            status = measure.main(["measure.py", bench])
+    os.environ["SIGNOFF_DIR"] = folder
+    os.environ["SIGNOFF_VDD"] = "1.8"
+    out = StringIO()
+    with redirect_stdout(out), redirect_stderr(StringIO()):
+        status = measure.main(["measure.py", bench])
     figures = {}
     for line in out.getvalue().splitlines():
         if " = " in line:
             name, value = line.split(" = ")
             figures[name] = float(value)
     return status, figures
+
+
+def run_bench(bench, name, columns):
+    with tempfile.TemporaryDirectory() as folder:
+        write_table(folder, name, columns)
+        return run_saved(bench, folder)
 
 
 def ripple_record(ripple=0.5e-3, drift=0.0, clock_start=17.5e-6, step=0.1):
@@ -576,22 +580,6 @@ class Loop(unittest.TestCase):
                 handle.write("frequency z11 z21\n1 1 1\n2 1 1\n")
             with self.assertRaises(measure.MeasureError):
                 measure.read_complex(path)
-
-
-def run_saved(bench, folder):
-    from io import StringIO
-    from contextlib import redirect_stdout, redirect_stderr
-    os.environ["SIGNOFF_DIR"] = folder
-    os.environ["SIGNOFF_VDD"] = "1.8"
-    out = StringIO()
-    with redirect_stdout(out), redirect_stderr(StringIO()):
-        status = measure.main(["measure.py", bench])
-    figures = {}
-    for line in out.getvalue().splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return status, figures
 
 
 def comp_record(wrong=None, inverted=False, glitch=False):
