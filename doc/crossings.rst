@@ -61,7 +61,7 @@ Build the netlists and the drawn core, then run the target::
 Each bench runs once at each crossed corner, nominal only, with
 ``signoff sim signoff/crossings/wakdet_crossings.toml BENCH --corner CORNER
 --samples 0``, two runs at a time. A run takes from 1 s (short) to about
-200 s (comp), and the whole target takes about 20 minutes. You will find the
+450 s (comp), and the whole target takes about 35 minutes. You will find the
 output of each run in ``build/crossings/BENCH.CORNER.log`` and its deck,
 netlists and data files in ``build/crossings/BENCH.CORNER/``. The target
 then prints one line for each bench and corner, with the bench's figures
@@ -114,8 +114,8 @@ bench are left out, because their runs take minutes each.
 Results
 -------
 
-The design was run at commit 41bc69c, with ``make crossings`` at commit
-7d6d30d, which adds only the configuration and the target. Every figure is
+The design was run at commit f7c4691 with ``make crossings``: 54 runs, 48 with
+every row met, 6 with a row missed, none that failed to run. Every figure is
 from the schematic with estimated wire loads, and the rectifier core is
 simulated from its extraction.
 
@@ -165,12 +165,12 @@ simulated from its extraction.
      - all rows met
      - all rows met
    * - bias
-     - bias_settling not measured
-     - all rows met
-     - bias_settling not measured
-     - all rows met
-     - all rows met
-     - bias_settling not measured
+     - bias_settling missed, 4.13 us
+     - bias_settling missed, 2.95 us
+     - bias_settling missed, 2.33 us
+     - bias_settling missed, 3.16 us
+     - bias_settling missed, 2.95 us
+     - bias_settling missed, 2.45 us
    * - sweep
      - all rows met
      - all rows met
@@ -193,165 +193,48 @@ simulated from its extraction.
      - all rows met
      - all rows met
 
-The main figures of the same runs are given below. The comparator decided
-every judged cycle correctly at every crossed corner, with at most 1.35 mV
-of kickback (ss_cold_rc_low), and the replica error stayed within 3.3 mV.
+The tightest figures over the six crossed corners are the following.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - ss_cold_1v98
-     - ss_hot_1v62
-     - ff_hot_1v62
-     - ff_cold_1v98
-     - ff_hot_rc_high
-     - ss_cold_rc_low
+   * - Row
+     - Least
+     - Greatest
      - Limit
-   * - gain_emf
-     - 4.13
-     - 4.12
-     - 3.71
-     - 3.72
-     - 4.13
-     - 3.69
+   * - gain_to_gate
+     - 3.88
+     - 4.25
      - 3.5 to 4.5
-   * - bw_mhz
-     - 50.7
-     - 46.0
-     - 64.5
-     - 71.6
-     - 48.7
-     - 66.3
-     - at least 20
-   * - gain_loop phase_margin_deg
-     - 74.1
-     - 76.6
-     - 82.8
-     - 79.8
-     - 76.6
-     - 80.4
-     - at least 45
-   * - cm_loop phase_margin_deg
-     - 82.8
-     - 77.4
-     - 71.4
-     - 76.8
-     - 82.3
-     - 71.1
-     - at least 45
-   * - bias_ua
-     - 1.15
-     - 1.60
-     - 2.11
-     - 1.53
-     - 1.61
-     - 1.49
-     - at least 0.5
-   * - settle_us
-     - none
-     - 1.92
-     - none
-     - 1.91
-     - 1.93
-     - none
-     - at most 2
-   * - rise_mv
-     - 498
-     - 233
-     - 194
-     - 395
-     - 259
-     - 338
-     - at least 150
-   * - least_step_mv
-     - 3.66
-     - 2.09
-     - 1.69
-     - 2.97
-     - 2.19
-     - 2.48
-     - at least 0
-   * - conversion_20mv_ratio
-     - 0.946
-     - 0.954
-     - 0.980
-     - 0.961
-     - 0.987
-     - 0.972
+   * - range
+     - 219 mV
+     - 546 mV
+     - at least 150 mV
+   * - conversion
+     - 0.92
+     - 1.00
      - at least 0.8
-   * - nvt_mv
-     - 34.0
-     - 53.2
-     - 52.8
-     - 33.9
-     - 55.0
-     - 33.8
-     - no row
-   * - margin_sigma
-     - 16.1
-     - 20.6
-     - 20.8
-     - 16.3
-     - 21.3
-     - 15.7
-     - at least 6
-   * - r_short_ohm
-     - 27
-     - 72
-     - 37
-     - 16
-     - 21
-     - 141
-     - at most 200
-
-Note that gain_emf follows the resistor corner rather than the device
-corner (3.69 to 3.72 with res low, 4.12 to 4.13 with res high), while
-n*V_T follows temperature. The crossings stay inside the span of the locked
-corners in n*V_T/G, which sets the flag level. It runs from 8.23 mV
-(ss_cold_1v98) to 14.25 mV (ff_hot_1v62), against 7.55 mV at ss_cold and
-14.34 mV at ff_hot (``signoff sim signoff/wakdet.toml sweep`` and
-``gain_op`` at those corners, same commit).
+   * - cm_stability
+     - 63.1 deg
+     - 84.4 deg
+     - at least 45 deg
+   * - startup
+     - 1.15 uA
+     - 2.11 uA
+     - at least 0.5 uA
+   * - noise_margin
+     - 14.0 sigma
+     - 18.4 sigma
+     - at least 6 sigma
 
 Bias settling
 -------------
 
-At ss_cold_1v98, ff_hot_1v62 and ss_cold_rc_low the bias bench gives no
-figure, because its measurement refuses to take a final value from the
-8 us record.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Node refused
-     - Record at 8 us
-     - Limit
-   * - ss_cold_1v98
-     - gi_p
-     - about 1.21 mV still to come, against 0.99 mV allowed
-     - bias_settling at most 2 us
-   * - ff_hot_1v62
-     - g_ip
-     - 1 us means step by 13 uV and then 26 uV
-     - bias_settling at most 2 us
-   * - ss_cold_rc_low
-     - g_ip
-     - 1 us means step by 31 uV and then 31 uV
-     - bias_settling at most 2 us
-
-In every case the gain outputs are still decaying from the step that
-precharge release leaves on them, at 0.17 to 0.20 mV/us over the last 2 us
-with a time constant of about 3 to 5 us, and the rectifier gates follow the
-slope of that decay through the coupling capacitors and gate resistors, so
-their tail does not shrink within the record. The drift is far inside the 1%
-band, but the record ends before its final value can be shown within a tenth
-of the band. The bias bench fails in the same way at tt, ss_cold and ff_hot
-(``signoff sim signoff/wakdet.toml bias --corner tt``, and likewise at the
-other two), so the failure is not particular to the crossings. A longer
-record, or a gain stage whose slow mode settles before release, will give
-the row its figure.
-
-Where the bench does measure, the slowest bias settles 1.91 to 1.93 us after
-enable, because the rectifier gates and gain outputs step when precharge is
-released 1.9 us after enable. That leaves less than 0.1 us of margin.
+bias_settling misses at every crossed corner, as it does at the locked ones
+(2.64, 3.01 and 2.63 us at tt, ss_cold and ff_hot), and the slowest node is
+tap12 at all six. The gain stage's gate ties open about 2.6 us after enable,
+and the step pulls vgb, the replica current and the string. The worst case is
+the slow process at 1.98 V (4.13 us), where vgb itself settles only after
+3.1 us. The row stays in signoff/pending, and the crossed corners are listed
+there with it. Every other row of these benches holds at all six corners, so
+no block stops working at a crossing.

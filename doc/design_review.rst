@@ -236,3 +236,9 @@ another run.
      - The DC loop of DR-10 and the late release of the rectifier gates.
      - Project rows quiet_busy and quiet_drift (no tone, 20 us after calibration, 3 corners x 4 samples).
      - Met: quiet_busy is 0 and quiet_drift at most 0.16 steps in all 12 runs.
+   * - Crossed corners
+     - The locked corners never pair the slow process with 1.98 V or 105 C, the fast process with 1.62 V or -40 C, or the passives against the devices, so a block could fail at a crossing unseen.
+     - serious
+     - Six crossed corners in signoff/crossings/wakdet_crossings.toml, which includes the main configuration, so every row of a bench is judged there; the whole-channel rows at the other supply ends (ss_cold at 1.98 V, ff_hot at 1.62 V, tt at both) are project rows in CI.
+     - ``make crossings`` (short, gain_op, gain_loop, cm_loop, startup, bias, sweep, comp and noise at each crossed corner, nominal), doc/crossings.rst; the supply-end rows in CI.
+     - Every row holds at every crossed corner except bias_settling (2.33 to 4.13 us), which misses at the locked corners too and is listed in signoff/pending; the supply-end rows are met in the CI run (detection 1.00 to 1.40 us, one rise of busy).
