@@ -245,7 +245,7 @@ Limitations of this version
 ---------------------------
 
 Bias settling misses its 2 us limit (3.01 us at ss_cold), and the flag window
-keeps only 0.69 dB of the 1 dB spare that the design aims at, because one
+keeps only 0.70 dB of the 1 dB spare that the design aims at, because one
 mismatch sample of the comparator flags low at tt. The real-number model, the
 logic's own bench, reset test and flow, and two of the four planted faults are
 not built. Every open item is listed in signoff/pending, which each CI run

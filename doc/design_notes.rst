@@ -753,4 +753,4 @@ Comparator threshold in the run differs from the search
    history of its decisions (alternating in the search, a long run of zeros
    before the tone), by about 7 mV in this sample. The comp bench judges the
    nominal comparator only, and no cause is shown yet. This sample alone
-   takes the flag window from about 5.7 dB to 7.31 dB.
+   takes the flag window from about 5.7 dB to 7.30 dB (CI run of 24cbdac).
