@@ -12,12 +12,12 @@ class MeasureError(Exception):
     pass
 
 
-def read_columns(path):
-    """Every column of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+def load_data(path):
+    """Header and rows of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"no data file {path}")
     with open(path) as handle:
-        header = handle.readline().split()
+        header = [name.lower() for name in handle.readline().split()]
         try:
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
@@ -26,9 +26,15 @@ def read_columns(path):
         raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns under {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
-    if header[0].lower() != "time" or np.any(np.diff(data[:, 0]) < 0):
+    return header, data
+
+
+def read_columns(path):
+    """Every column of a transient wrdata file, by lower-case name."""
+    header, data = load_data(path)
+    if header[0] != "time" or np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: the first column is not a rising time")
-    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+    return {name: data[:, index] for index, name in enumerate(header)}
 
 
 def read_table(path, columns):
@@ -177,6 +183,11 @@ def search_start(table, vdd):
     return table["time"][np.nonzero(code_seen)[0][0]]
 
 
+def calibration_end(sar_start):
+    """End of the guard after the hold, from the start of the search."""
+    return sar_start + 5 * BIT_TIME + GUARD_TIME
+
+
 def rising_edges(time, value, level, start):
     """Number of rising crossings of level after start."""
     above = value[time >= start] > level
@@ -216,10 +227,9 @@ def channel(folder, vdd):
     report("held_code", code_at(table, tone_start, vdd))
 
     # busy must stay low without a tone
-    calibration_end = sar_start + 5 * BIT_TIME + GUARD_TIME
-    if calibration_end > tone_start:
+    if calibration_end(sar_start) > tone_start:
         raise MeasureError("the tone starts before calibration ends")
-    quiet = (time > calibration_end) & (time < tone_start)
+    quiet = (time > calibration_end(sar_start)) & (time < tone_start)
     if np.any(logic_level(busy[quiet], vdd)):
         raise MeasureError("busy is high with no tone")
     report("busy_rises", rising_edges(time, busy, vdd / 2, tone_start))
@@ -242,10 +252,10 @@ def channel_pre(folder, vdd):
     """Tone present from enable: held code, busy low through calibration and high after it."""
     table = read_table(os.path.join(folder, "channel.txt"), ["time", "v(busy)"] + CODE_COLUMNS)
     time, busy = table["time"], table["v(busy)"]
-    calibration_end = search_start(table, vdd) + 5 * BIT_TIME + GUARD_TIME
-    if calibration_end > time[-1] - 1e-6:
+    end = calibration_end(search_start(table, vdd))
+    if end > time[-1] - 1e-6:
         raise MeasureError("the record ends within 1 us of the end of calibration")
-    if np.any(logic_level(busy[time < calibration_end - GUARD_TIME], vdd)):
+    if np.any(logic_level(busy[time < end - GUARD_TIME], vdd)):
         raise MeasureError("busy is high during calibration")
     report("held_code", code_at(table, time[-1], vdd))
     report("busy_end", float(np.all(logic_level(busy[time >= time[-1] - 1e-6], vdd))))
@@ -256,11 +266,11 @@ def quiet_figures(table, vdd, until):
     time, vdet, busy = table["time"], table["v(vdet)"], table["v(busy)"]
     sar_start = search_start(table, vdd)
     report_search(table, vdd, sar_start)
-    calibration_end = sar_start + 5 * BIT_TIME + GUARD_TIME
-    if calibration_end + 20e-6 > until:
+    end = calibration_end(sar_start)
+    if end + 20e-6 > until:
         raise MeasureError("the quiet record ends within 20 us of the end of calibration")
-    report("held_code", code_at(table, calibration_end, vdd))
-    step = window_mean(time, table["vstep"], calibration_end, calibration_end + 20e-6)
+    report("held_code", code_at(table, end, vdd))
+    step = window_mean(time, table["vstep"], end, end + 20e-6)
     if not step > 0:
         raise MeasureError("the DAC step is not positive")
 
@@ -272,12 +282,12 @@ def quiet_figures(table, vdd, until):
     last = vdet_at(sar_start + 5 * BIT_TIME)
     print(f"vdet moved {1e3 * (last - first):+.3f} mV over the search, step {1e3 * step:.3f} mV")
     report("search_drift_steps", abs(last - first) / step)
-    after = vdet_at(calibration_end + CLOCK_PERIOD)
-    moments = calibration_end + CLOCK_PERIOD * np.arange(2, 201)
+    after = vdet_at(end + CLOCK_PERIOD)
+    moments = end + CLOCK_PERIOD * np.arange(2, 201)
     excursion = max((vdet_at(moment) - after for moment in moments), key=abs)
     print(f"vdet moved at most {1e3 * excursion:+.3f} mV in the 20 us after calibration")
     report("quiet_drift_steps", abs(excursion) / step)
-    window = (time > calibration_end) & (time <= calibration_end + 20e-6)
+    window = (time > end) & (time <= end + 20e-6)
     report("busy_quiet", float(np.any(logic_level(busy[window], vdd))))
 
 
@@ -474,19 +484,10 @@ def flag(folder, vdd):
 
 
 def read_complex(path):
-    """Frequency and the complex vectors of an ngspice wrdata file of an ac plot, each written as a real and an imaginary column."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no data file {path}")
-    with open(path) as handle:
-        header = [name.lower() for name in handle.readline().split()]
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: unreadable data ({error})")
-    if data.shape[0] < 2 or data.shape[1] != len(header) or header[0] != "frequency":
-        raise MeasureError(f"{path}: {data.shape[1]} columns under {header}, not frequency then vectors")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: non-finite values or a frequency that does not rise")
+    """Frequency and the complex vectors of an ac wrdata file, each written as a real and an imaginary column."""
+    header, data = load_data(path)
+    if header[0] != "frequency" or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the first column is not a rising frequency")
     vectors = {}
     for index in range(1, len(header), 2):
         if index + 1 >= len(header) or header[index + 1] != header[index]:
@@ -500,7 +501,9 @@ def read_scalars(path, names):
     if not os.path.isfile(path):
         raise MeasureError(f"no data file {path}")
     values = {}
-    for line in open(path):
+    with open(path) as handle:
+        lines = handle.readlines()
+    for line in lines:
         parts = line.split("=")
         if len(parts) != 2:
             raise MeasureError(f"{path}: unreadable line {line.strip()!r}")
