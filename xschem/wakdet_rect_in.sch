@@ -142,7 +142,7 @@ C {lab_pin.sym} 1040 20 0 1 {name=l33 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 1000 50 0 0 {name=l34 sig_type=std_logic lab=hold_r}
 C {lab_pin.sym} 1040 80 0 1 {name=l35 sig_type=std_logic lab=g_qn}
 C {lab_pin.sym} 1040 50 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {gate-tie hold: the ties open about 1.5 us after precharge falls, once the gain outputs have settled} 0 300 0 0 0.3 0.3 {}
+T {gate-tie hold: the ties open about 1.4 us after precharge falls at tt, once the gain outputs have settled} 0 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=Mpre_inv_p
 W=0.84
 L=0.15
