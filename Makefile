@@ -19,12 +19,20 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/netlist $<
 	@test -s $@
 
-rtl: build/rtl/wakdet_cal_cosim.vvp
+rtl: build/rtl/wakdet_cal_cosim.so
 
-# the logic as ngspice runs it through d_cosim
-build/rtl/wakdet_cal_cosim.vvp: rtl/wakdet_cal.sv benches/wakdet_cal_cosim.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -s wakdet_cal_cosim -o $@ $^
+# the logic as ngspice runs it through d_cosim: Verilator's C++ model, built by
+# ngspice's vlnggen script, runs in ngspice's own thread
+VLNGGEN_DIR := build/rtl/vlnggen
+build/rtl/wakdet_cal_cosim.so: rtl/wakdet_cal.sv benches/wakdet_cal_cosim.sv
+	@rm -rf $(VLNGGEN_DIR) && mkdir -p $(VLNGGEN_DIR)
+	cd $(VLNGGEN_DIR) && ngspice vlnggen ../../../rtl/wakdet_cal.sv ../../../benches/wakdet_cal_cosim.sv \
+	  >vlnggen.log 2>&1
+	@grep -q '%Error' $(VLNGGEN_DIR)/vlnggen.log && { cat $(VLNGGEN_DIR)/vlnggen.log; exit 1; } || true
+	@# the pin order of benches/wakdet_cal.inc needs one vector each way
+	@grep -qx 'VL_DATA(8,in_vec,5,0)' $(VLNGGEN_DIR)/_obj_dir/inputs.h
+	@grep -qx 'VL_DATA(16,out_vec,12,0)' $(VLNGGEN_DIR)/_obj_dir/outputs.h
+	mv $(VLNGGEN_DIR)/.so $@
 
 layout: build/gds/wakdet_rect_core.gds
 

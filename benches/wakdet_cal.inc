@@ -1,7 +1,8 @@
 * wakdet_cal logic through d_cosim
 
-* The logic runs in Icarus through d_cosim. Bridges sit only between kit cells
-* and the logic, so every analog net sees a kit cell as driver and load.
+* The logic runs as Verilator's model of it through d_cosim, in ngspice's own
+* thread. Bridges sit only between kit cells and the logic, so every analog net
+* sees a kit cell as driver and load.
 .subckt wakdet_cal clk enable cmp margin0 margin1 margin2 short precharge
 + dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code3 code4 busy vdd vss
 
@@ -37,9 +38,9 @@ xout_c4 code4_a vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
 xout_busy busy_a vss vss vdd vdd busy sky130_fd_sc_hd__buf_2
 
 * bridge delays stand for the synthesised logic's clock-to-output
-* One input threshold with no unknown band, because Icarus takes 0 to x and x
-* to 1 as two rising edges of a slow clock.
+* One input threshold with no unknown band, so that a slow clock edge is one
+* edge to the two-state model.
 .model cal_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
 .model cal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
-.model cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wakdet_cal_cosim.vvp"] delay=300p)
+.model cal_logic d_cosim(simulation="$ROOT/build/rtl/wakdet_cal_cosim.so" delay=300p)
 .ends

@@ -4,10 +4,10 @@
 
 // pack the ports into one input and one output vector
 // d_cosim gives the first node of each list the vector's leftmost bit, so the
-// vectors count up from the left and buses are wired bit by bit.
+// pins of the instance run from bit 5 and bit 12 down.
 module wakdet_cal_cosim (
-    input  logic [0:5]  in_vec,
-    output logic [0:12] out_vec
+    input  logic [5:0]  in_vec,
+    output logic [12:0] out_vec
 );
     logic       short_inputs;
     logic       precharge;
@@ -16,10 +16,10 @@ module wakdet_cal_cosim (
     logic       busy;
 
     wakdet_cal cal (
-        .clk          (in_vec[0]),
-        .enable       (in_vec[1]),
-        .cmp          (in_vec[2]),
-        .margin       ({in_vec[5], in_vec[4], in_vec[3]}),
+        .clk          (in_vec[5]),
+        .enable       (in_vec[4]),
+        .cmp          (in_vec[3]),
+        .margin       ({in_vec[0], in_vec[1], in_vec[2]}),
         .short_inputs (short_inputs),
         .precharge    (precharge),
         .dac          (dac),

@@ -68,7 +68,7 @@ module wakdet_cal (
             tripped     <= 1'b1;
             quiet_count <= '0;
         end else if (tripped) begin
-            if (quiet_count == RELEASE_COUNT - 1) begin
+            if (quiet_count == 4'(RELEASE_COUNT - 1)) begin
                 tripped     <= 1'b0;
                 quiet_count <= '0;
             end else begin
@@ -101,9 +101,9 @@ module wakdet_cal (
             cmp_busy <= tripped;
 
             case (phase)
-                PRECHARGE: if (cycle == PRECHARGE_END - 1) phase <= WAIT;
+                PRECHARGE: if (cycle == 8'(PRECHARGE_END - 1)) phase <= WAIT;
                 // start every search from a clear state
-                WAIT: if (cycle == SAR_START - 1) begin
+                WAIT: if (cycle == 8'(SAR_START - 1)) begin
                     phase     <= SAR;
                     bit_cycle <= '0;
                     bit_index <= 3'd4;
@@ -114,8 +114,8 @@ module wakdet_cal (
                 // keep a bit when most settled decisions of the code below it trip
                 SAR: begin
                     bit_cycle <= bit_cycle + 3'd1;
-                    if (bit_cycle >= VOTE_FIRST && cmp_fall) votes <= votes + 3'd1;
-                    if (bit_cycle == BIT_CYCLES - 1) begin
+                    if (bit_cycle >= 3'(VOTE_FIRST) && cmp_fall) votes <= votes + 3'd1;
+                    if (bit_cycle == 3'(BIT_CYCLES - 1)) begin
                         if (votes + {2'b00, cmp_fall} >= 3'd3) found <= trial;
                         votes <= '0;
                         if (bit_index == 3'd0) phase <= HOLD;
@@ -128,7 +128,7 @@ module wakdet_cal (
                     phase <= GUARD;
                 end
 
-                GUARD:   if (cycle == GUARD_END - 1) phase <= RUN;
+                GUARD:   if (cycle == 8'(GUARD_END - 1)) phase <= RUN;
                 RUN:     ;
 
                 // restart from an encoding outside the sequence
