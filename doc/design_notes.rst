@@ -754,3 +754,95 @@ Comparator threshold in the run differs from the search
    before the tone), by about 7 mV in this sample. The comp bench judges the
    nominal comparator only, and no cause is shown yet. This sample alone
    takes the flag window from about 5.7 dB to 7.30 dB (CI run of 24cbdac).
+
+Logic flow
+----------
+
+``bash flow/run.sh`` takes rtl/wakdet_cal.sv through the stock
+OpenROAD-flow-scripts for sky130hd, with the settings in flow/config.mk and
+the constraints in flow/wakdet_cal.sdc. ``signoff sim signoff/wakdet.toml flow
+--corner tt`` runs the same script as the command bench flow, which prints
+setup_slack_ns, hold_slack_ns and route_violations, and signoff names them
+flow.setup_slack_ns and so on. The script empties build/flow, runs the stages
+from synthesis to the final report one at a time on one thread, and prints
+each stage as it ends. It then times the routed block, with the flow's own
+OpenRCX extraction, in one openroad session for each corner. Each session
+loads one Liberty file, sources the SDC against the built clock tree, applies
+a derate of 0.95 early and 1.05 late, and prints the worst setup and hold
+slack. The script fails if a stage fails, if a loaded net has no parasitics,
+if check_setup finds a problem, or if a report is missing or unreadable.
+flow/figures.py reads the reports, and tests/test_flow_figures.py tests it.
+A run takes about 4.5 minutes of one core.
+
+Yosys reads the SystemVerilog through read_slang and maps the logic to 262
+cells, 42 of them flip-flops, in 2,540 um2. The die is 100 x 100 um and the
+core 79.6 x 78.9 um, which the placed and repaired block fills to 47%. The
+flow repairs at both corners (CORNERS = slow fast) with a hold margin of
+0.1 ns. It skips the repair inside clock tree synthesis, and flow/post_cts.tcl
+sources the SDC again once the tree is built, so that the port budgets count
+from the registers' mean clock arrival, and then repairs timing and legalises.
+
+The port budgets of the SDC are below. The clock is 10 MHz on clk, and every
+budget counts from its rising edge at the registers.
+
+============================  =====================  ===========  =============================================
+Port                          Kind                   Budget (ns)  Reason
+============================  =====================  ===========  =============================================
+cmp                           input, at most         25           The comparator settles within 25 ns of the rising edge, and the falling edge samples it.
+cmp                           input, at least        0            The comparator starts at the rising edge.
+margin[2:0]                   input, at most         10           The value is static during a run.
+enable                        wire to the clears     10           The input is asynchronous and reaches only the synchroniser.
+dac[4:0]                      output, at most        40           The DAC string keeps 40 ns of the 50 ns after the falling edge.
+short_inputs, precharge,      output, at most        10           These drive kit buffers and pins.
+code[4:0], busy
+all outputs                   output, at least       0
+============================  =====================  ===========  =============================================
+
+The routed block gave these figures (``signoff sim signoff/wakdet.toml flow
+--corner tt``).
+
+======  =============================  ==================  =================
+Corner  Liberty                        Worst setup slack   Worst hold slack
+======  =============================  ==================  =================
+slow    sky130_fd_sc_hd__ss_n40C_1v60  5.100 ns            0.389 ns
+fast    sky130_fd_sc_hd__ff_n40C_1v95  8.429 ns            0.127 ns
+======  =============================  ==================  =================
+
+Detailed routing ended with no violations, after 62 in its first pass. The
+worst setup path runs from the falling-edge register tripped through the
+lowered-threshold subtractor to dac[3], and it takes 4.7 ns of the 10 ns that
+the dac budget leaves after the falling edge. The worst hold check is the
+removal of the internal reset at phase[0] at the fast corner. Before the
+repair after the tree, 16 endpoints missed hold at the fast corner, and one
+buffer and some resizing cleared them.
+
+Traps met
+~~~~~~~~~
+
+Slow Liberty at 100 C is not the slow end
+   The kit's usual slow corner, ss_100C_1v60, gave 5.45 ns of setup slack on
+   the routed block, and ss_n40C_1v60 gave 5.10 ns. At 1.60 V the cold cells
+   are slower, so the flow uses ss_n40C_1v60, which also matches the
+   channel's slow and cold corner. ff_n40C_1v95 is the fast end for hold, and
+   ff_100C_1v95 gave 0.006 ns more hold slack on an earlier layout.
+
+ABC reads the SDC's period as picoseconds
+   The flow takes the first -period of the SDC and hands it to ABC as
+   picoseconds, so 100 ns becomes 100 ps. config.mk sets
+   ABC_CLOCK_PERIOD_IN_PS to 100000. For this logic the netlist came out the
+   same either way, 262 cells, but a larger block would be over-sized.
+
+Unannotated drivers
+   report_parasitic_annotation lists eight drivers without parasitics: four
+   unused half-adder sums, three dummy loads of the clock tree and the spare
+   side of a tie cell. None of them drives a load, so flow/report.tcl counts
+   only drivers of nets with a load, and that count must be zero.
+
+Loads set after the SPEF
+   OpenSTA times a load that the SDC sets after the SPEF wrongly until the
+   SPEF is read again, so flow/report.tcl reads it again after the SDC.
+
+Pin access dominates the run time
+   Pin access takes about 80 s on one thread, and the flow runs it twice,
+   once before global routing and once in detailed routing. It is about 160
+   of the 260 CPU seconds of a run.

@@ -62,7 +62,7 @@ def parse_timing(text, source="timing report"):
 
 def count_drc(text):
     """Count the violations in detailed routing's DRC report."""
-    return sum(1 for line in text.splitlines() if line.startswith("violation type:"))
+    return sum(1 for line in text.splitlines() if line.lstrip().startswith("violation type:"))
 
 
 def parse_route(metrics_text, drc_text, source="route metrics"):

@@ -21,8 +21,10 @@ done
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 [ -f "${FLOW_HOME:-}/Makefile" ] || fail "no OpenROAD-flow-scripts at FLOW_HOME=${FLOW_HOME:-}"
 
+# Run the stock flow's make without a calling make's flags, so that a -j or
+# -n from above does not reach it.
 orfs() {
-  make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" "$@"
+  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" "$@"
 }
 
 # start from an empty folder
@@ -45,7 +47,7 @@ for corner in slow fast; do
   variable=$(echo "$corner" | tr a-z A-Z)_LIB_FILES
   liberty=$(orfs -s "print-$variable" | sed -n "s/^$variable: //p")
   [ -n "$liberty" ] || fail "config.mk gives no $variable"
-  echo "flow: timing at the $corner corner with $(basename $liberty)"
+  echo "flow: timing at the $corner corner with" $(xargs -n 1 basename <<<"$liberty")
   if ! WAKDET_CORNER=$corner WAKDET_LIBERTY=$liberty WAKDET_ODB=$results/6_final.odb \
     WAKDET_SPEF=$results/6_final.spef WAKDET_SDC=$root/flow/wakdet_cal.sdc \
     openroad -no_init -no_splash -threads 1 -exit "$root/flow/report.tcl" >"$work/timing_$corner.log" 2>&1; then
