@@ -758,10 +758,10 @@ Comparator threshold in the run differs from the search
 Logic flow
 ----------
 
-``bash flow/run.sh`` takes rtl/wakdet_cal.sv through the stock
+Run ``bash flow/run.sh`` to take rtl/wakdet_cal.sv through the stock
 OpenROAD-flow-scripts for sky130hd, with the settings in flow/config.mk and
-the constraints in flow/wakdet_cal.sdc. ``signoff sim signoff/wakdet.toml flow
---corner tt`` runs the same script as the command bench flow, which prints
+the constraints in flow/wakdet_cal.sdc. You can also run it as the command
+bench flow with ``signoff sim signoff/wakdet.toml flow --corner tt``, which prints
 setup_slack_ns, hold_slack_ns and route_violations, and signoff names them
 flow.setup_slack_ns and so on. The script empties build/flow, runs the stages
 from synthesis to the final report one at a time on one thread, and prints
