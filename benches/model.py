@@ -163,10 +163,10 @@ def settle_error_pct(model_time, transistor_time):
 def flag_threshold_steps(rep_code, margin=4):
     """Held threshold above the no-signal level, in steps, for a comparator without offset.
 
-    The search holds the lowest code whose tap is not below the no-signal
-    level, plus the margin.
+    The comparator trips while vdet is above the tap, so the search holds the
+    lowest code whose tap is not below the no-signal level, plus the margin.
     """
-    lowest = min(math.floor(rep_code) + 1, 31)
+    lowest = min(math.ceil(rep_code), 31)
     return min(lowest + margin, 31) - rep_code
 
 
@@ -291,8 +291,9 @@ def model_settling(binary, folder, parameters, amplitude=STEP_AMPLITUDE, label="
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     folder = os.environ["SIGNOFF_DIR"]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
+    # ngspice takes signoff's start-up file (one thread, the kit's settings) from here
+    if not os.path.isfile(os.path.join(os.environ["SPICE_USERINIT_DIR"], ".spiceinit")):
+        raise measure.MeasureError("signoff's ngspice start-up file is missing")
 
     parameters = block_parameters(root, folder)
     write_parameters(os.path.join(folder, "model_parameters.txt"), parameters)
