@@ -6,7 +6,7 @@ CELLS := wakdet_gain wakdet_cmbias wakdet_short wakdet_rect_core wakdet_rect_in 
          wakdet_det_load wakdet_ptat wakdet_dac5 wakdet_comp
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl layout layout-plot clean setup channel test crossings
+.PHONY: all netlist rtl layout layout-plot clean setup channel test crossings model-sim sweep-amplitude sweep-temperature
 
 all: netlist rtl layout
 
@@ -95,3 +95,17 @@ crossings: all
 	done; done | tee build/crossings/summary.txt
 	@awk '{count[$$1]++} END {printf "crossings: %d runs, %d met, %d missed, %d failed to run\n", NR, count["met"], count["MISSED"], count["FAILED"]; exit (NR == 0 || count["met"] < NR)}' \
 	  build/crossings/summary.txt
+
+# the model bench at the three corners, two runs at a time
+MODEL_CONFIG ?= signoff/wakdet.toml
+model-sim: setup netlist layout
+	signoff sim $(MODEL_CONFIG) model --corner tt,ss_cold,ff_hot -j 2 --out build/model
+
+# The model over 5 to 50 mV at tt, with its parameters from the block simulations at tt.
+sweep-amplitude: setup netlist layout
+	python3 benches/model_sweep.py amplitude $(MODEL_CONFIG) build/sweep_amplitude doc/sweep_amplitude.png
+
+# The model at 20 mV from -40 to 105 C at tt; signoff's --at temp reruns the block simulations
+# at each temperature, so every parameter is taken there.
+sweep-temperature: setup netlist layout
+	python3 benches/model_sweep.py temperature $(MODEL_CONFIG) build/sweep_temperature doc/sweep_temperature.png

@@ -275,6 +275,7 @@ def compile_model(root, folder):
 
 def model_settling(binary, folder, parameters, amplitude=STEP_AMPLITUDE, label="model"):
     """Step and 10% settling of the model after the same tone step."""
+    folder, binary = os.path.abspath(folder), os.path.abspath(binary)
     record = os.path.join(folder, f"{label}.txt")
     arguments = [f"+{name}={parameters[name]:.9g}" for name in PARAMETERS]
     arguments += [f"+t_en={T_EN:.9g}", f"+t_step={T_STEP:.9g}", f"+t_stop={T_STEP + RECORD_AFTER_STEP:.9g}",
