@@ -754,3 +754,24 @@ Comparator threshold in the run differs from the search
    before the tone), by about 7 mV in this sample. The comp bench judges the
    nominal comparator only, and no cause is shown yet. This sample alone
    takes the flag window from about 5.7 dB to 7.30 dB (CI run of 24cbdac).
+
+Real-number model
+-----------------
+
+Block runs failed at ss_cold under the bench's own start-up file
+   The model bench first wrote a .spiceinit of its own into its run folder,
+   which ngspice read in place of signoff's. The block decks then failed at
+   ss_cold, where the kit's model check stops on a negative Pclm in a PTAT
+   pfet at -40 C, and the gain at tt read 4.06 instead of 4.18 without the
+   kit's hsa behaviour. The bench now writes no start-up file, runs ngspice
+   under signoff's (SPICE_USERINIT_DIR) and fails when that file is missing.
+
+Model settles 5.5% early
+   The model reaches 10% about 0.2 us before the transistors at tt, ss_cold
+   and ff_hot alike, within the specification's 15%. Replaying the
+   transistors' gate voltages through the model's rectifier and poles gives
+   the model's time, so the gain and its high-pass are right. Taking each
+   gate on its own, with the common-mode shift of the four gates after the
+   tone starts (-0.19 mV, then +0.07 mV that settles over several
+   microseconds), adds 0.1 us, and the third pole at d_sig, which the
+   two-pole fit folds in, adds 0.05 us. Neither is modelled.

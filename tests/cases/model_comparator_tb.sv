@@ -78,8 +78,19 @@ module model_comparator_tb;
         end
         expect_cmp(1'b0, "code 13 with the inputs shorted");
 
-        // enable low returns the quiet state
+        // precharge holds the gates at their bias, so the tone gives no step
         short_inputs = 1'b0;
+        precharge = 1'b1;
+        #10000;
+        if (model.vdet > 12.05 * step || model.vdet < 11.95 * step) begin
+            failures++;
+            $display("model_comparator_tb: FAILED vdet %.4f V with precharge high", model.vdet);
+        end
+        precharge = 1'b0;
+        #10000;
+        expect_cmp(1'b1, "code 13 with the tone after precharge");
+
+        // enable low returns the quiet state
         #3000 enable = 1'b0;
         #10;
         if (cmp !== 1'b0 || model.vdet != 12 * step) begin
