@@ -112,8 +112,8 @@ and the same step (benches/model_tb.sv). Both records are measured as the
 channel bench measures its settling, and the bench prints the parameters, both
 steps and both settling times. Its figure settle_error_pct is
 100*|t_model - t_transistor|/t_transistor. Any failed simulation or fit stops
-the bench with a non-zero exit. The bench takes about 40 s at tt and 60 s at
-ss_cold on one thread. You run it with
+the bench with a non-zero exit. The bench takes about a minute of one thread
+at each corner. You run it with
 
 ::
 
