@@ -754,3 +754,108 @@ Comparator threshold in the run differs from the search
    before the tone), by about 7 mV in this sample. The comp bench judges the
    nominal comparator only, and no cause is shown yet. This sample alone
    takes the flag window from about 5.7 dB to 7.30 dB (CI run of 24cbdac).
+
+Logic bench
+-----------
+
+The logic bench runs the real rtl/wakdet_cal.sv around the real-number model
+model/wakdet_model.sv in Icarus. Run it with ``python3 benches/logic.py
+[PARAMETER_FILE]`` or ``signoff sim signoff/wakdet.toml logic --corner tt``.
+The parameter file holds one ``name value`` line for each of gain, hp_hz, nvt,
+vl, tau1, tau2, rep_code and noise_uv. The default,
+tests/cases/model_params_tt.txt, is a test input typed from the channel's tt
+figures until the model bench gives them. Its vl is 0.177 V, 64 steps of the
+2.76 mV tap step that the tt noise bench shows between tap12 and tap16, and
+its noise_uv is that bench's total_noise_uv of 690 uV, about 0.25 step.
+The bench prints each case with PASS or MISS and the first failed check, and
+ends with ``logic: failures = N``. A case that fails stays in the list.
+
+Every case checks the items below, a quarter period after each falling edge.
+
+=========================  ===================================================
+Item                       Check
+=========================  ===================================================
+Sequence                   precharge in cycles 0 to 17, the short in cycles
+                           0 to 139, code equal to dac through calibration
+Busy in calibration        low until cycle 151
+Search                     each bit's trial code on dac, kept when at least
+                           three of the decisions of its cycles 3 to 7 trip
+k0                         the level rounded up, clamped to 0 to 31, or
+                           within 3 sigma of it with noise on
+Held code                  min(k0 + margin, 31) on code from cycle 140 and on
+                           dac in cycles 140 to 150, never another code
+Run                        busy follows the previous decision, dac drops one
+                           step at the falling-edge sample of a trip, never
+                           below k0 + 1, and returns after 16 decisions in a
+                           row that do not trip
+Busy edges                 rising and falling edges counted against the case
+Enable low                 short and precharge high, dac, code and busy 0
+=========================  ===================================================
+
+The cases give the no-signal level in steps of V_L/64 above tap 0 after the
+comparator offset, the margin, and the tone. A burst is a 20 mV tone for
+10 us from cycle 171, and busy must rise within 8 us of it and fall within
+10 us of its end.
+
+==  ===========================================  =======  ======  ==================================
+#   Case                                         Level    Margin  Stimulus and extra check
+==  ===========================================  =======  ======  ==================================
+1   No-signal level near code 0                  0.5      4       burst
+2   Below tap 0, k0 = 0, margin 0                -0.5     0       burst, dac never wraps to 31
+3   Mid-range                                    15.5     4       burst
+4   Near code 31, saturated                      30.5     4       burst, held code 31
+5   Margin 0                                     12.4     0       burst, busy falls after it
+6   Margin 1                                     12.4     1       burst
+7   Margin 7                                     12.4     7       burst
+8   Margin 7, saturated at 31                    26.5     7       burst, held code 31
+9   Margin 4, the benches' code                  12.4     4       burst
+10  Held code from the hold cycle (DR-14)        12.4     4       no tone, code traced, busy low
+11  Noisy slow crossing (DR-29)                  12.4     4       tone ramped over 40 us to 2 steps
+                                                                  above the held tap and back, noise
+                                                                  on, one rise near the held tap and
+                                                                  one fall near the lowered tap
+12  Tone present at enable                       12.4     4       busy within 8 us of calibration
+13  Tone arriving during the search              12.4     4       tone from cycle 115
+14  Enable dropped mid-search                    12.4     4       drop in cycle 120, reset state,
+                                                                  then a full calibration and burst
+15  Tone near the threshold                      12.4     4       settles 0.7 step above the held
+                                                                  tap, noise on, one clean rise
+16  Noisy searches at a tap                      12.0     4       eight calibrations, noise on, some
+                                                                  bits decided by split votes
+==  ===========================================  =======  ======  ==================================
+
+All 16 cases pass at the tt figures, in about 6 CPU seconds. The entries below
+are the failures met while the bench was written.
+
+Restarted search judged against the old one
+   In case 14 the bench's own record of the search kept the bits found before
+   enable fell, so every trial code of the new search was judged wrong. The
+   record now clears at cycle 100, as the logic's search does.
+
+Vote rule never exercised
+   With the first 15 cases a search that kept a bit on two trips of five
+   passed, because with the level 0.4 step from a tap the decisions of a bit
+   never split 2 to 3. Case 16 puts the level on a tap with the comparator's
+   noise, so that the bit at code 12 splits in each of its eight searches,
+   and it fails if no bit splits.
+
+First decisions of a bit not observable
+   The model's DAC output moves at once, so a decision made one or two cycles
+   after a new trial code is as good as a settled one. A vote that also
+   counted the decision of a bit's cycle 2 passes the bench. The DAC's settling
+   is judged in the channel benches.
+
+The bench found no fault in rtl/wakdet_cal.sv. The planted fault
+tests/faults/cal_margin_carry.patch adds k0 and the margin in five bits, so
+the saturation never takes effect, and cases 4 and 8 miss with held codes 3
+and 2.
+
+The reset test, ``python3 benches/reset.py`` or ``signoff sim
+signoff/wakdet.toml reset --corner tt``, powers up two copies of the logic,
+one with enable low and one with enable high and then pulsed low, and counts
+the output bits that are x or z from the moment the reset takes effect,
+through the cycles with enable low and six cycles after it rises. It reads 0. With enable
+held low from power-up the reset comes through the synchroniser at the first
+clock edge, since Icarus sees no edge on enable, so every output reads x until
+then. With enable high from power-up the state is unknown until enable falls.
+Neither moment is judged.
