@@ -59,12 +59,48 @@ def sweep(png_path, title, *corner_paths):
     figure.savefig(png_path)
 
 
+def flags(values_path, png_path, title):
+    # flag level of each sample, from the rows that judge the highest level
+    levels = {}
+    with open(values_path) as handle:
+        header = handle.readline().strip().split(",")
+        if header[:3] != ["row", "where", "value"]:
+            raise SystemExit(f"plots.py: {values_path} is not a values table")
+        for line in handle:
+            row, where, value = line.strip().split(",")[:3]
+            if row in ("flag_level_below_20mv", "flag_level_below_20mv_low_supply"):
+                corner, _, sample = where.partition(" sample ")
+                levels.setdefault(corner, []).append((int(sample), float(value)))
+    if not levels:
+        raise SystemExit(f"plots.py: no flag levels in {values_path}")
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=80)
+    names = sorted(levels, key=lambda name: (name.split()[0] != "ss_cold", name.split()[0] != "tt", name))
+    for position, corner in enumerate(names):
+        samples = sorted(levels[corner])
+        axis.plot([position] * len(samples), [value for _, value in samples], "o", markersize=5)
+        for sample, value in samples:
+            axis.annotate(str(sample), (position, value), xytext=(6, -3), textcoords="offset points", fontsize=7)
+    axis.axhline(24, color="tab:red", linewidth=0.8, linestyle="--", label="highest allowed, 24 dBmV")
+    axis.set_xticks(range(len(names)), names, fontsize=8)
+    axis.set_xlim(-0.5, len(names) - 0.5)
+    axis.set_ylabel("flag level (dBmV)")
+    axis.legend(fontsize=8, loc="lower right")
+    axis.grid(alpha=0.3)
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png_path)
+
+
 if __name__ == "__main__":
     if len(sys.argv) >= 5 and sys.argv[1] == "channel":
         channel(*sys.argv[2:5])
     elif len(sys.argv) >= 5 and sys.argv[1] == "sweep":
         sweep(*sys.argv[2:])
+    elif len(sys.argv) == 5 and sys.argv[1] == "flags":
+        flags(*sys.argv[2:5])
     else:
-        print("usage: plots.py channel DATA PNG TITLE | plots.py sweep PNG TITLE CORNER=DATA ...", file=sys.stderr)
+        print("usage: plots.py channel DATA PNG TITLE | plots.py sweep PNG TITLE CORNER=DATA ... | "
+              "plots.py flags VALUES PNG TITLE", file=sys.stderr)
         sys.exit(2)
     print(f"plots.py: wrote {sys.argv[2] if sys.argv[1] == 'sweep' else sys.argv[3]}")
