@@ -21,7 +21,6 @@ STEP_AMPLITUDE = 0.02
 SWING_RANGE = (0.005, 0.06)
 POLE_BAND_HZ = (1e3, 2e5)
 PARAMETERS = ("gain", "hp_hz", "nvt", "vl", "tau1", "tau2", "rep_code")
-NGSPICE_SECONDS = 900
 
 
 def fit_gain(frequency, response):
@@ -190,11 +189,7 @@ def run_ngspice(folder, name, text):
     log = os.path.join(folder, f"{name}.log")
     print(f"model: running {name}", flush=True)
     with open(log, "w") as handle:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                  timeout=NGSPICE_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise measure.MeasureError(f"ngspice timed out on {deck}")
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = open(log).read()
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*[Ff]atal)", text):
         raise measure.MeasureError(f"ngspice failed on {deck}; see {log}")
@@ -280,7 +275,7 @@ def model_settling(binary, folder, parameters, amplitude=STEP_AMPLITUDE, label="
     arguments = [f"+{name}={parameters[name]:.9g}" for name in PARAMETERS]
     arguments += [f"+t_en={T_EN:.9g}", f"+t_step={T_STEP:.9g}", f"+t_stop={T_STEP + RECORD_AFTER_STEP:.9g}",
                   f"+amplitude={amplitude:g}", f"+record={record}"]
-    done = subprocess.run(["vvp", "-n", binary] + arguments, cwd=folder, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["vvp", "-n", binary] + arguments, cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, f"{label}.log"), "w") as handle:
         handle.write(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
