@@ -1,7 +1,11 @@
 * clock, enable and margin code 4 of the whole channel, through kit cells
 
 vdrv vdrv 0 {vdd}
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+* The points on the clock's high level, 2 to 7 ns after each rising edge, are
+* breakpoints that keep the time step short while the comparator regenerates.
+* With the 5 ns step limit alone one step could cross the regeneration, and
+* the decision was the simulator's.
+vclk clk_s 0 pwl(0 0 1n {vdd} 2n {vdd} 3n {vdd} 4n {vdd} 5n {vdd} 6n {vdd} 7n {vdd} 50n {vdd} 51n 0 100n 0) r=0
 xclk clk_s 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
 xen en_s 0 0 vdrv vdrv enable sky130_fd_sc_hd__buf_2

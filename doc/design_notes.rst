@@ -747,13 +747,36 @@ Ripple window before vdet settled at ss_cold
 Comparator threshold in the run differs from the search
    In tt sample 1 the search held code 17 with vdet 1.7 steps above tap12,
    yet in the run busy rose with vdet 5.3 mV under tap17, about 1.8 steps
-   early, so the flag level reads 15.84 dBmV against 19.1 to 20.3 dBmV in the
-   other tt samples. During the search the same comparator had not tripped
-   with vdet 2 mV above tap13. Its effective offset therefore depends on the
-   history of its decisions (alternating in the search, a long run of zeros
-   before the tone), by about 7 mV in this sample. The comp bench judges the
-   nominal comparator only, and no cause is shown yet. This sample alone
-   takes the flag window from about 5.7 dB to 7.30 dB (CI run of 24cbdac).
+   early, so the flag level read 15.84 dBmV against 19.1 to 20.3 dBmV in the
+   other tt samples (CI run of 24cbdac). During the search the same
+   comparator had not tripped with vdet 2 mV above tap13.
+
+   Cause: the decision was the simulator's, not the circuit's. The
+   StrongARM's outputs part 4.4 to 6.9 ns after the clock edge at ss_cold,
+   3.8 to 6.8 ns at tt and 2.2 to 3.2 ns at ff_hot (comp bench records at a
+   0.05 ns step), by which time ngspice's step had grown back to 1.6 ns or
+   more, so one step could cross the whole regeneration. Search-only records
+   of that sample (channel deck to 15.5 us) held code 17 with the benches'
+   5 ns step limit and also with 3 and 2 ns, but 19 with 1 ns, 19 with
+   xtrtol=1 and 18 with reltol=1e-4. The comp bench, at its 0.5 ns step,
+   puts this sample's offset between 0.3 and 1 step, which gives 18 or 19.
+   The convergence row had not seen it, because the nominal comparator at
+   ff_hot is symmetric.
+
+   A faster tail (W/L 1 and 4 instead of 0.2) was tried first, so that the
+   outputs would part while the step is still short after the clock's
+   breakpoint. The search-only records then held 19 at 5 ns and at 1 ns, but
+   the comp bench at its 0.5 ns step gave the wrong sign at tt and ff_hot for
+   most decisions one step from the DAC output. Both outputs rise together
+   before the pair has parted them, and the NOR latch takes whichever
+   crosses first, so the slow tail stays.
+
+   Fix: the whole-channel benches' clock source carries points on its high
+   level 2 to 7 ns after each rising edge. Each is a breakpoint, so the step
+   is short through the regeneration at every corner, while the clock
+   waveform is unchanged. The search-only record of that sample then holds
+   code 19, for 151 CPU seconds against 134 with the plain pulse. The
+   convergence bench also runs two mismatch samples at tt now.
 
 Logic flow
 ----------
