@@ -89,6 +89,7 @@ def main():
     # the first bit whose decision differs; later trials follow from it
     measure.report("held_code_bench", results["bench"][0][5])
     measure.report("held_code_tight", results["tight"][0][5])
+    measure.report("last_bit_overdrive_steps", results["tight"][1][4])
     measure.report("unconverged_decisions", unconverged(results["bench"][0], *results["tight"]))
 
 

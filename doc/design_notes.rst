@@ -156,6 +156,14 @@ XSPICE slows the analog solver
    from 7 to 1, which doubled the time points. The whole-channel decks set
    xtrtol=7, the value that analog runs use.
 
+Icarus co-simulation cost a sixth of each run
+   With d_cosim running the logic in Icarus (ivlng), the first 8 us of a flag
+   record took 39.6 CPU seconds on one thread, and 33.1 with Verilator's model
+   of the same RTL, built by ngspice's vlnggen, with the same codes and
+   figures. The benches now use the Verilator model. Its wrapper packs the
+   ports into one vector each way, and the build stops if vlnggen's port list
+   differs from that.
+
 KLU stops at the last time point
    With the KLU solver the sweep at ff_hot failed with "timestep too small"
    exactly at the stop time, twice, and ran four times slower than at tt. The
@@ -769,7 +777,8 @@ Comparator threshold in the run differs from the search
    the comp bench at its 0.5 ns step gave the wrong sign at tt and ff_hot for
    most decisions one step from the DAC output. Both outputs rise together
    before the pair has parted them, and the NOR latch takes whichever
-   crosses first, so the slow tail stays.
+   crosses first, as the first cut's 2/0.15 tail did above, so the slow tail
+   stays.
 
    Fix: the whole-channel benches' clock source carries points on its high
    level 2 to 7 ns after each rising edge. Each is a breakpoint, so the step

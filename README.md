@@ -112,7 +112,9 @@ flag_window_db, is 7.30 dB (15.84 to 23.15 dBmV) against 8 dB.
 ## Getting started
 
 You need the SKY130 kit under `$PDK_ROOT` (`sky130A`), xschem, Magic, netgen,
-KLayout, Icarus Verilog, ngspice 45 with d_cosim, Python 3 and `signoff`, the
+KLayout, Icarus Verilog, Verilator and g++ (ngspice's d_cosim runs the logic as
+a Verilator model), ngspice 45, Yosys and OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME` for the logic's flow, Python 3 and `signoff`, the
 sign-off command that this project relies on. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, signoff/pending, which every run prints.
@@ -175,10 +177,17 @@ are half of the total.
 | spice/ | wakdet_analog and wakdet, the levels above the leaves |
 | layout/ | the Magic Tcl script of the rectifier core and its plot |
 | rtl/ | wakdet_cal.sv, the calibration sequencer |
-| benches/ | ngspice decks, the d_cosim include of the logic, the measurements and the convergence bench |
+| benches/ | ngspice decks, the d_cosim include of the logic, the measurements, the convergence and model benches, and the logic's Icarus benches |
 | signoff/ | wakdet.toml, the locked limits wakdet.limits.toml, wakdet_rect_core.toml, pending, and the crossed corners |
 | tests/ | tests of the measurements, the planted faults, the check runner and the run-time table |
-| doc/ | datasheet, design review, design notes, crossed corners and plots |
+| model/ | wakdet_model.sv, the real-number model of the analog channel |
+| flow/ | the logic's OpenROAD flow script, its settings and constraints |
+| doc/ | datasheet, design review, design notes, the model's sweeps, crossed corners and plots |
 
-The real-number model, the logic's own bench, its reset test and its flow are
-not built yet and stand in signoff/pending.
+The model bench (benches/model.py) takes every parameter of the model from
+block simulations at the corner in hand and compares the model's settling
+with the transistors'. `make sweep-amplitude` and `make sweep-temperature` run
+the model over 5 to 50 mV and -40 to 105 C (doc/model.rst). The logic bench
+(benches/logic_tb.sv) checks wakdet_cal around the model, the reset test
+(benches/reset_tb.sv) runs it alone in Icarus, and `bash flow/run.sh` takes it
+through the stock OpenROAD flow.
