@@ -7,11 +7,11 @@ microseconds of a tone appearing at a 1.2 MHz IF, whether the channel holds
 energy above a calibrated threshold, so that the node can scan channels
 quickly and return to sleep.
 
-Every figure on this page comes from the ``signoff run`` named in the results
-table. The rectifier core is simulated from its extracted layout and every
-other block from its schematic with estimated wire loads, so each figure is
-marked "schematic, core extracted". No figure comes from the real-number
-model yet, because it does not exist.
+Every figure on this page names the run that made it, and its source: the
+schematic with the rectifier core simulated from its extracted layout
+("schematic, core extracted"), the real-number model ("model"), the RTL, or
+the logic as routed by the OpenROAD flow with its extracted parasitics
+("logic layout").
 
 Operation
 ---------
@@ -89,11 +89,10 @@ sequence returns the logic to precharge.
 Electrical characteristics
 --------------------------
 
-All figures are from the CI run of commit 24cbdac (``bash .ci/run`` in a clean
-clone on 8 cores, 2,080 s), on the schematic with estimated wire loads and the
-rectifier core simulated from its extracted layout. Rows with samples give the
-range over the fixed-seed mismatch samples. The flag window is 7.30 dB
-(15.84 to 23.15 dBmV) against 8 dB, and the flag level's noise spread,
+All figures in the table are from the CI run of commit 134e237 (``bash
+.ci/run`` in a clean clone on 8 cores, 3,271 s). Rows with samples give the
+range over the fixed-seed mismatch samples. The flag window is 5.85 dB
+(17.29 to 23.14 dBmV) against 8 dB, and the flag level's noise spread,
 estimated from .noise, is 0.24 to 0.31 dB (1 sigma).
 
 .. list-table::
@@ -105,114 +104,181 @@ estimated from .noise, is 0.24 to 0.31 dB (1 sigma).
      - ss_cold
      - ff_hot
      - Limit
+     - From
    * - Detection time
      - busy after a 20 mV tone starts, margin 4
      - 1.30 us
      - 1.10 us
      - 1.60 us
      - at most 8 us
+     - schematic, core extracted
    * - Detection time, other supply end
      - at 1.62 and 1.98 V (tt), 1.98 V (ss_cold), 1.62 V (ff_hot)
-     - 1.20 and 1.00 us
-     - 1.00 us
-     - 1.40 us
+     - 1.20 and 1.20 us
+     - 0.80 us
+     - 1.60 us
      - at most 8 us (project rows)
+     - schematic, core extracted
    * - Settling time
-     - vdet within 10% of its step, 20 mV, core extracted
+     - vdet within 10% of its step, 20 mV
      - 3.77 us
      - 4.36 us
      - 3.35 us
      - at most 8 us
+     - schematic, core extracted
+   * - Settling time, model
+     - the same step, parameters from block runs
+     - 3.52 us
+     - 4.11 us
+     - 2.98 us
+     - within 15% of the transistors (5.54, 5.44, 5.44%)
+     - model
    * - Output rise
      - 5 to 50 mV
      - 341 mV
      - 466 mV
      - 244 mV
      - at least 150 mV
+     - schematic, core extracted
    * - Least output step
      - between rising amplitudes, 5 to 50 mV
      - 2.62 mV
      - 3.20 mV
      - 2.04 mV
      - at least 0
+     - schematic, core extracted
    * - Ripple
      - 2 degrees I/Q error, 20 and 50 mV, 8 samples, comparator clocked at the end
      - 0.37 to 0.93%
      - 0.23 to 0.46%
      - 0.51 to 1.95%
      - at most 3%
+     - schematic, core extracted
    * - Ripple, whole channel
      - 20 mV, clocked throughout
      - 0.76%
      - 0.72%
      - 1.51%
      - at most 3% (project row)
+     - schematic, core extracted
    * - Flag level
-     - margin 4, 4 samples (ff at 1.62 V: 22.39 to 22.84 dBmV)
-     - 15.84 to 20.30 dBmV
-     - 17.45 to 17.98 dBmV
-     - 21.70 to 23.15 dBmV
+     - margin 4, 4 samples (ff at 1.62 V: 22.61 to 23.26 dBmV)
+     - 20.17 to 20.75 dBmV
+     - 17.29 to 18.56 dBmV
+     - 22.58 to 23.14 dBmV
      - window at most 8 dB; highest at most 24 dBmV (project row)
+     - schematic, core extracted
    * - Bias settling
      - every bias within 1% after enable
      - 2.64 us
      - 3.01 us
      - 2.63 us
      - at most 2 us (not met)
+     - schematic, core extracted
    * - Noise margin
      - margin over rms noise, estimate from .noise
      - 16.0 sigma
      - 14.0 sigma
      - 18.1 sigma
      - at least 6 sigma
+     - schematic, core extracted
    * - Gain-stage phase margin
      - loaded by the rectifier
      - 77.7 deg
      - 76.9 deg
      - 79.9 deg
      - at least 45 deg
+     - schematic, core extracted
    * - Gain-stage DC-loop phase margin
-     - 
+     -
      - 93.8 deg
      - 94.8 deg
      - 94.0 deg
      - at least 45 deg (project row)
+     - schematic, core extracted
    * - Replica-loop phase margin
      - precharge low
      - 73.6 deg
      - 68.0 deg
      - 76.5 deg
      - at least 45 deg
+     - schematic, core extracted
    * - Replica-loop phase margin
      - precharge high
      - 83.7 deg
      - 79.9 deg
      - 85.1 deg
      - at least 45 deg (project row)
+     - schematic, core extracted
    * - PTAT current after start-up
      - supply ramp from zero over 100 us
      - 1.54 uA
      - 1.10 uA
      - 2.17 uA
      - at least 0.5 uA
+     - schematic, core extracted
    * - Gain to the rectifier gate
      - 1.2 MHz, from the source EMF
      - 4.08
      - 4.15
      - 3.96
      - 3.5 to 4.5 (project row)
+     - schematic, core extracted
    * - Input short resistance
      - at mid-supply
      - 32 Ohm
      - 141 Ohm
      - 21 Ohm
      - at most 200 Ohm (project row)
+     - schematic
    * - Supply current
      - calibrated, clock running, 50 mV tone
      - 162 uA
      -
      -
      - at most 300 uA at tt
+     - schematic, core extracted
+
+Logic
+~~~~~
+
+The calibration logic is judged in the same CI run, apart from the corners of
+the analog blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+     - From
+   * - Logic bench failures
+     - 16 cases of wakdet_cal around the model, tt parameters
+     - 0
+     - at most 0
+     - RTL and model
+   * - Unknown outputs after reset
+     - enable low, and high, at power-up, in Icarus
+     - 0
+     - at most 0
+     - RTL
+   * - Worst setup slack
+     - 10 MHz, slow and fast Liberty, 5% derate
+     - 5.10 ns
+     - at least 0
+     - logic layout
+   * - Worst hold slack
+     - the same
+     - 0.13 ns
+     - at least 0
+     - logic layout
+   * - Detailed-route violations
+     - sky130hd, stock flow
+     - 0
+     - at most 0
+     - logic layout
+
 
 Plots
 -----
@@ -222,14 +288,34 @@ Plots
    The whole channel at tt with a 20 mV tone from 17 us. The search runs from
    10.7 to 14.7 us, the held threshold is code 17, and busy rises once, 1.3 us
    after the tone starts, as the DAC drops one step for the hysteresis.
-   Schematic with the core extracted, the CI run of commit 24cbdac
-   (``bash .ci/run`` in a clean clone on 8 cores, 2,080 s), channel bench at tt.
+   Schematic with the core extracted, the CI run of commit 134e237
+   (``bash .ci/run`` in a clean clone on 8 cores, 3,271 s), channel bench at tt.
 
 .. figure:: sweep.png
 
    vdet against tone amplitude at the three corners, mean over the last
    three IF periods of each 5 us step, comparator held in reset. Schematic
    with the core extracted, the same CI run, sweep bench.
+
+.. figure:: flag_levels.png
+
+   Flag level of each mismatch sample at the three corners and at ff with
+   1.62 V, margin 4. Schematic with the core extracted, the same CI run, flag
+   bench, from its spec/values.csv.
+
+.. figure:: sweep_amplitude.png
+
+   The model's vdet step and settling time against tone amplitude at tt, with
+   the flag threshold. Model, ``make sweep-amplitude`` at commit 3f33678, with
+   its parameters from the block runs of the model bench at tt
+   (doc/model.rst).
+
+.. figure:: sweep_temperature.png
+
+   The model's 20 mV step and flag threshold, and its settling time beside
+   the transistors' (model bench), from -40 to 105 C at the tt process and
+   1.8 V, each point with its parameters from block runs at that temperature.
+   Model, ``make sweep-temperature`` at commit 3f33678.
 
 .. figure:: rect_core_layout.png
 
@@ -238,15 +324,15 @@ Plots
    ring of dummies and a substrate ring, 5,852 um2. ``make layout-plot``
    writes the picture.
 
-The first two plots are written by benches/plots.py from the data files of
-the run named.
+benches/plots.py writes the channel, sweep and flag-level plots from the data
+files of the run named, and benches/model_sweep.py the two model plots.
 
 Limitations of this version
 ---------------------------
 
-Bias settling misses its 2 us limit (3.01 us at ss_cold), and the flag window
-keeps only 0.70 dB of the 1 dB spare that the design aims at, because one
-mismatch sample of the comparator flags low at tt. The real-number model, the
-logic's own bench, reset test and flow, and two of the four planted faults are
-not built. Every open item is listed in signoff/pending, which each CI run
-prints.
+Bias settling misses its 2 us limit (3.01 us at ss_cold), after three
+recorded attempts, because the gain stage's gate ties open 2.6 us after enable
+and the step pulls vgb, the replica and the string. The model settles about
+0.2 us before the transistors at every corner, because it leaves out a small
+common-mode move of the rectifier gates and the load's third pole. Every open
+item is listed in signoff/pending, which each CI run prints.

@@ -89,8 +89,8 @@ Review of the first cut and of the revised plan
 The first transistor-level cut, the plan as revised after it, and the
 threshold plan were each reviewed by reading, calculation and runs outside
 the benches. The rows below give each finding with the fix that the design
-now carries and its result. Results are from the CI run of commit 24cbdac
-(``bash .ci/run`` in a clean clone on 8 cores, 2,080 s), on the schematic with
+now carries and its result. Results are from the CI run of commit 134e237
+(``bash .ci/run`` in a clean clone on 8 cores, 3,271 s), on the schematic with
 the rectifier core simulated from its extracted layout, unless a row names
 another run.
 
@@ -127,13 +127,13 @@ another run.
      - serious
      - DAC steps of V_L/64 (16 units in parallel a step at 8 times the replica current), the no-signal level at tap12 and margin 4.
      - Flag rows at 3 corners x 4 samples and flag_window_db.
-     - flag_window_db 7.30 dB, met against 8 dB; 1 dB of spare is not reached (goal flag_window_spare_db, in signoff/pending), because tt sample 1 flags 2.6 steps low.
+     - flag_window_db 5.85 dB (17.29 to 23.14 dBmV), met against 8 dB with 2.15 dB to spare. The 7.30 dB of an earlier run came from comparator decisions that the simulator's step made in one sample (design notes, Comparator threshold in the run differs from the search).
    * - DR-14
      - dac and code read 0 for the hold cycle, and stray phase encodings had no way out.
      - minor
      - dac and code show the saturated sum from the hold cycle on; any other encoding restarts at precharge.
-     - Code traces of the channel bench (no cycle at 0 after the search); the logic bench is not built yet.
-     - dac and code read in the channel records: no cycle at code 0 after the search starts at any corner. The restart from a stray encoding is not simulated yet (logic bench not built).
+     - Code traces of the channel bench (no cycle at 0 after the search); the logic bench's case for the held code from the hold cycle.
+     - Met: no cycle at code 0 in the channel records or in the logic bench. The restart from a stray encoding is not simulated by any bench.
    * - DR-15
      - The ripple bench held the comparator in reset and removed a fitted line, and the channel's final value came from the last three IF periods, so neither the kickback nor a slow tail was judged.
      - serious
@@ -185,9 +185,9 @@ another run.
    * - DR-23
      - A circuit fault aimed at model_agreement cannot fail it, because the model takes its parameters from the same circuit.
      - serious
-     - The model-moving fault belongs to the model's work and will be aimed at a row with a fixed limit (gain_to_gate).
-     - Not built: the model and its fault are listed in signoff/pending.
-     - Not built (signoff/pending: fault_circuit_model).
+     - The model-moving fault is aimed at a row with a fixed limit: both gain-stage feedback resistors drawn at half length (tests/faults/gain_feedback_half_length.patch).
+     - The [[fault]] entry with fails = "spec:gain_to_gate".
+     - Met: the faulty netlist gives a gain of 2.12 at tt, and the faults check passes.
    * - DR-24
      - busy chattered near the threshold, so its first rising edge read 0.2 to 0.4 us early, and at ff with 1.62 V busy was low at the end of the tone.
      - serious
@@ -204,8 +204,8 @@ another run.
      - The channel bench's step control decided comparator outcomes: tightened, the held code at the hot corner moved.
      - serious
      - The converge bench runs the search twice, at the channel bench's control and at xtrtol 1 with reltol 1e-4, and counts a differing decision unless vdet sat within a tenth of a step of its DAC output there.
-     - Project row search_converged at ff_hot.
-     - Met: the same five trial codes and held code 17 at both controls at ff_hot; the last bit's vdet was 0.06 step from its DAC output, so it would have counted as noise had it changed.
+     - Project rows search_converged at ff_hot and search_converged_mismatch in two samples at tt.
+     - Met in all three runs. In tt sample 1 the held code had moved from 17 to 19 with a 1 ns step limit, because one step could cross the comparator's regeneration; the whole-channel clock now carries breakpoints 2 to 7 ns after each rising edge (design notes).
    * - DR-27
      - The hot end of the flag window is ff at 1.62 V, not ff_hot.
      - serious
@@ -222,8 +222,8 @@ another run.
      - One step of hysteresis a cycle late does not give one edge; with margin 0 one trip latches busy, and at k0 = 0 the code wraps.
      - serious
      - The DAC drops from the falling-edge sample that trips, busy falls after 16 quiet decisions, and the drop never goes below k0 + 1, in 6-bit arithmetic.
-     - busy_single_rise rows; the logic bench with margins 0 and 1 and k0 = 0 is not built yet.
-     - Met for the flag and channel runs (one edge each). Margins 0 and 1 and k0 = 0 are not simulated yet (logic bench not built).
+     - busy_single_rise rows; the logic bench's cases for margins 0, 1 and 7, k0 = 0 and a noisy slow crossing.
+     - Met for the flag and channel runs (one edge each) and in every case of the logic bench (logic_bench, 0 failures).
    * - DR-30
      - The bench table with the crossing rows passes the 14,400 CPU seconds of 30 minutes on 8 cores.
      - serious

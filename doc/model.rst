@@ -121,6 +121,9 @@ at each corner. You run it with
 
 or at all three corners with ``make model-sim``.
 
+The table is the model bench of the CI run of commit 134e237, which printed
+the same figures as the runs made while the model was written.
+
 .. list-table:: Model bench, schematic with the extracted core
    :header-rows: 1
 

@@ -41,53 +41,59 @@ common-centroid array by a Magic script and simulated from its extraction.
 
 ## Results
 
-The table below is spec/table.md of the CI run of commit 24cbdac (`bash .ci/run`
-in a clean clone on 8 cores, 2,080 s). Every figure comes from the schematic
-with estimated wire loads, except that the rectifier core is simulated from its
-extracted layout in every bench of the channel; signoff labels such mixed
-runs "on the schematic". None comes from the model. The verdict of that run is
-SIGNOFF OPEN for wakdet.toml and SIGNOFF PASS for wakdet_rect_core.toml (DRC in
-KLayout and Magic, LVS, extraction, and the signal-to-replica ratio 0.987 to
-1.022 over 3 corners x 8 samples). The rows listed in signoff/pending are unmet
-or not built yet, and everything else is met. The flag window, the goal
-flag_window_db, is 7.30 dB (15.84 to 23.15 dBmV) against 8 dB.
+The table below is spec/table.md of the CI run of commit 134e237 (`bash .ci/run`
+in a clean clone on 8 cores, 3,271 s). Every transistor figure comes from the
+schematic with estimated wire loads, except that the rectifier core is
+simulated from its extracted layout in every bench of the channel; signoff
+labels such mixed runs "on the schematic". The model row compares the
+real-number model with those transistors. The logic rows come from the RTL in
+Icarus (around the model for the logic bench) and from the logic routed by
+the OpenROAD flow, timed with its extracted parasitics. In that run the only
+failure was a stale pending row for the flag-window spare, which the run
+showed met and which is now removed; with it gone the verdict of that run is
+SIGNOFF OPEN for wakdet.toml, with bias settling the one unmet row, and
+SIGNOFF PASS for wakdet_rect_core.toml (DRC in KLayout and Magic, LVS,
+extraction, and the signal-to-replica ratio over 3 corners x 8 samples). The
+flag window, the goal flag_window_db, is 5.85 dB (17.29 to 23.14 dBmV) against
+8 dB, with 2.15 dB to spare.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Busy flag after a 20 mV tone starts, whole channel at typical | at most 8 | 1.2993 | us | tt | 1.2993 | 1.2993 | met on the schematic |
-| Busy flag after a 20 mV tone starts, whole channel | at most 8 | 1.5987 | us | ff_hot | 1.0994 | 1.5987 | met on the schematic |
-| Output within 10% of its final value after a 20 mV tone starts, core extracted | at most 8 | 4.36 | us | ss_cold | 3.3496 | 4.36 | met on the schematic |
+| Busy flag after a 20 mV tone starts, whole channel at typical | at most 8 | 1.299 | us | tt | 1.299 | 1.299 | met on the schematic |
+| Busy flag after a 20 mV tone starts, whole channel | at most 8 | 1.5987 | us | ff_hot | 1.099 | 1.5987 | met on the schematic |
+| Output within 10% of its final value after a 20 mV tone starts, core extracted | at most 8 | 4.3595 | us | ss_cold | 3.3497 | 4.3595 | met on the schematic |
 | Output ripple, peak to peak, as a share of the output step, with 2 degrees of I/Q phase error | at most 3 | 1.95 | % | ff_hot amp=0.02 sample 8 | 0.23122 | 1.95 | met on the schematic |
 | Output rise as the input goes from 5 to 50 mV | at least 150 | 244.21 | mV | ff_hot | 244.21 | 466.13 | met on the schematic |
 | Least output step between rising input amplitudes from 5 to 50 mV | at least 0 | 2.0438 | mV | ff_hot | 2.0438 | 3.1954 | met on the schematic |
-| Highest busy-flag level after calibration, for the flag window | at most 33.98 | 23.145 | dBmV | ff_hot sample 3 | 15.844 | 23.145 | met on the schematic (stretch) |
-| Lowest busy-flag level after calibration, for the flag window | at least 13.98 | 15.844 | dBmV | tt sample 1 | 15.844 | 23.145 | met on the schematic (stretch) |
+| Highest busy-flag level after calibration, for the flag window | at most 33.98 | 23.14 | dBmV | ff_hot sample 4 | 17.29 | 23.14 | met on the schematic (stretch) |
+| Lowest busy-flag level after calibration, for the flag window | at least 13.98 | 17.29 | dBmV | ss_cold sample 3 | 17.29 | 23.14 | met on the schematic (stretch) |
 | Every bias within 1% of its final value after enable | at most 2 | 3.0103 | us | ss_cold | 2.632 | 3.0103 | missed on the schematic |
-| Supply current, calibrated, clock running, 50 mV tone | at most 300 | 162.31 | uA | tt amp=0.05 | 162.31 | 162.31 | met on the schematic |
+| Supply current, calibrated, clock running, 50 mV tone | at most 300 | 162.29 | uA | tt amp=0.05 | 162.29 | 162.29 | met on the schematic |
 | Threshold margin over the rms detector and comparator noise, estimated from .noise | at least 6 | 13.97 | sigma | ss_cold | 13.97 | 18.13 | met on the schematic |
 | Phase margin of the resistive-feedback inverter stage, loaded by the rectifier | at least 45 | 76.921 | deg | ss_cold | 76.921 | 79.933 | met on the schematic |
 | Phase margin of the replica common-mode bias loop | at least 45 | 67.987 | deg | ss_cold | 67.987 | 76.514 | met on the schematic |
 | PTAT reference current after the supply ramps up from zero | at least 0.5 | 1.0989 | uA | ss_cold | 1.0989 | 2.1738 | met on the schematic |
-| Settling time of the real-number model against the transistors | at most 15 |  | % |  |  |  | not measured |
-| Self-checking bench of the calibration logic around the channel model | at most 0 |  | failures |  |  |  | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup slack of the routed logic at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-route violations of the logic | at most 0 |  | violations |  |  |  | not measured |
-| Output ripple, peak to peak, as a share of the output step, whole channel with the comparator clocked, 20 mV | at most 3 | 1.5097 | % | ff_hot | 0.7157 | 1.5097 | met on the schematic |
+| Settling time of the real-number model against the transistors | at most 15 | 5.5402 | % | tt | 5.4402 | 5.5402 | met on the schematic |
+| Self-checking bench of the calibration logic around the channel model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Worst setup slack of the routed logic at the slow and fast corners with 5% derate | at least 0 | 5.1 | ns | tt | 5.1 | 5.1 | met |
+| Worst hold slack of the routed logic at the slow and fast corners with 5% derate | at least 0 | 0.1265 | ns | tt | 0.1265 | 0.1265 | met |
+| Detailed-route violations of the logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Output ripple, peak to peak, as a share of the output step, whole channel with the comparator clocked, 20 mV | at most 3 | 1.507 | % | ff_hot | 0.72155 | 1.507 | met on the schematic |
 | Busy after calibration with a tone present from enable, whole channel | at least 1 | 1 |  | tt amp=0.02 t_stop=1.9e-05 t_tone=0 | 1 | 1 | met on the schematic |
 | Rising edges of busy after a 20 mV tone starts, whole channel | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Busy flag after a 20 mV tone starts, whole channel at typical process and temperature, each supply end | at most 8 | 1.1988 | us | tt vdd=1.62 | 0.99879 | 1.1988 | met on the schematic |
-| Busy flag after a 20 mV tone starts, whole channel, slow and cold at 1.98 V | at most 8 | 0.99894 | us | ss_cold vdd=1.98 | 0.99894 | 0.99894 | met on the schematic |
-| Busy flag after a 20 mV tone starts, whole channel, fast and hot at 1.62 V | at most 8 | 1.3991 | us | ff_hot vdd=1.62 | 1.3991 | 1.3991 | met on the schematic |
+| Busy flag after a 20 mV tone starts, whole channel at typical process and temperature, each supply end | at most 8 | 1.1989 | us | tt vdd=1.62 | 1.1988 | 1.1989 | met on the schematic |
+| Busy flag after a 20 mV tone starts, whole channel, slow and cold at 1.98 V | at most 8 | 0.79902 | us | ss_cold vdd=1.98 | 0.79902 | 0.79902 | met on the schematic |
+| Busy flag after a 20 mV tone starts, whole channel, fast and hot at 1.62 V | at most 8 | 1.599 | us | ff_hot vdd=1.62 | 1.599 | 1.599 | met on the schematic |
 | Rising edges of busy after a 20 mV tone starts, whole channel at the other supply ends | at most 1 | 1 |  | tt vdd=1.62 | 1 | 1 | met on the schematic |
 | Rising edges of busy after a 20 mV tone starts, slow and cold at 1.98 V | at most 1 | 1 |  | ss_cold vdd=1.98 | 1 | 1 | met on the schematic |
 | Rising edges of busy after a 20 mV tone starts, fast and hot at 1.62 V | at most 1 | 1 |  | ff_hot vdd=1.62 | 1 | 1 | met on the schematic |
 | Search decisions that change when the step control is tightened, unless vdet sat within a tenth of a step of the DAC output | at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
-| Highest busy-flag level, at least 2 dB under a 20 mV tone | at most 24 | 23.145 | dBmV | ff_hot sample 3 | 15.844 | 23.145 | met on the schematic |
-| Highest busy-flag level, fast and hot at 1.62 V, at least 2 dB under a 20 mV tone | at most 24 | 22.838 | dBmV | ff_hot vdd=1.62 sample 4 | 22.39 | 22.838 | met on the schematic |
-| vdet movement between the first and the last decision of the search, no tone | at most 0.25 | 0.20891 | steps | ss_cold sample 1 | 0.0029582 | 0.20891 | met on the schematic |
-| Largest vdet movement in the 20 us after calibration, no tone | at most 0.25 | 0.16296 | steps | ss_cold sample 4 | 0.02119 | 0.16296 | met on the schematic |
+| Search decisions that change when the step control is tightened, in a mismatch sample, unless vdet sat within a tenth of a step of the DAC output | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Highest busy-flag level, at least 2 dB under a 20 mV tone | at most 24 | 23.14 | dBmV | ff_hot sample 4 | 17.29 | 23.14 | met on the schematic |
+| Highest busy-flag level, fast and hot at 1.62 V, at least 2 dB under a 20 mV tone | at most 24 | 23.262 | dBmV | ff_hot vdd=1.62 sample 4 | 22.612 | 23.262 | met on the schematic |
+| vdet movement between the first and the last decision of the search, no tone | at most 0.25 | 0.215 | steps | ss_cold sample 1 | 0.0027581 | 0.215 | met on the schematic |
+| Largest vdet movement in the 20 us after calibration, no tone | at most 0.25 | 0.16277 | steps | ss_cold sample 4 | 0.021231 | 0.16277 | met on the schematic |
 | Busy raised in the 20 us after calibration, no tone | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Replica output above vdd/2 | at most 30 | 5.6485 | mV | ss_cold | 4.1467 | 5.6485 | met on the schematic |
 | Replica output below vdd/2 | at least -30 | 4.1467 | mV | tt | 4.1467 | 5.6485 | met on the schematic |
@@ -142,32 +148,38 @@ shortest bench at the six crossed corners of supply, temperature and passives
 (doc/crossings.rst). `signoff sim signoff/wakdet.toml BENCH --corner tt` runs
 one bench while you work.
 
-The whole of `.ci/run` took 2,080 s (35 minutes) on 8 cores in that run,
-over the 30-minute aim, and about 15,200 CPU seconds of simulation, so a
-2-core machine would need about two hours. The table below gives each bench's
-runs in that run, made by `python3 tests/run_times.py build/signoff/wakdet`
-from the run folders' file times (each run is one ngspice thread, so its
-seconds are CPU seconds). The flag runs, 16 records of 57 us with the logic,
-are half of the total.
+The whole of `.ci/run` took 3,271 s (55 minutes) on 8 cores in that run,
+over the 30-minute aim, and about 22,700 CPU seconds of simulation, so a
+2-core machine would need more than three hours. The table below gives each
+bench's runs in that run, made by `python3 tests/run_times.py
+build/signoff/wakdet` from the run folders' file times (each run is one
+ngspice thread, so its seconds are CPU seconds). The flag runs, 16 records of
+57 us with the logic, are nearly half of the total. The ripple runs, whose
+deck had not changed, took 31% longer than in the previous CI run, so part of
+the rise is the machine.
 
 | Bench | Runs | Seconds in all | Longest run | Longest at |
 |---|---|---|---|---|
-| flag | 16 | 7542 | 543 | ss_cold_sample_4 |
-| ripple | 48 | 2563 | 73 | ff_hot_amp_0.05_sample_5 |
-| channel | 8 | 1853 | 271 | tt_vdd_1.98 |
-| comp | 3 | 1228 | 444 | ss_cold |
-| channel_pre | 6 | 954 | 207 | ff_hot_amp_0.02_t_stop_1.9e-05_t_tone_0 |
-| converge | 1 | 596 | 596 | ff_hot |
-| bias | 3 | 170 | 60 | tt |
-| sweep | 3 | 128 | 48 | tt |
-| drift | 12 | 120 | 12 | tt_sample_4 |
-| startup | 3 | 28 | 9 | tt |
-| gain_op | 15 | 21 | 2 | ss_cold |
-| noise | 3 | 15 | 8 | ss_cold |
-| cm_loop | 6 | 11 | 2 | tt_precharge_high_1 |
-| gain_loop | 3 | 6 | 2 | ss_cold |
+| flag | 16 | 10389 | 751 | ss_cold_sample_2 |
+| ripple | 48 | 3365 | 86 | ss_cold_amp_0.02_sample_3 |
+| channel | 8 | 2741 | 372 | ff_hot_vdd_1.62 |
+| converge | 3 | 2229 | 747 | tt_sample_2 |
+| comp | 3 | 1577 | 582 | ss_cold |
+| channel_pre | 6 | 1468 | 268 | ff_hot_amp_0.05_t_stop_1.9e-05_t_tone_0 |
+| flow | 1 | 253 | 253 | tt |
+| sweep | 3 | 200 | 69 | tt |
+| bias | 3 | 184 | 66 | tt |
+| drift | 12 | 156 | 17 | ff_hot_sample_4 |
+| model | 3 | 80 | 29 | tt |
+| startup | 3 | 34 | 12 | tt |
+| gain_op | 15 | 23 | 2 | ss_cold_sample_3 |
+| noise | 3 | 19 | 9 | ss_cold |
+| cm_loop | 6 | 13 | 3 | ss_cold_precharge_high_1 |
+| gain_loop | 3 | 7 | 3 | tt |
+| logic | 1 | 3 | 3 | tt |
 | short | 3 | 1 | 0 | tt |
-| all | 133 | 15236 | | |
+| reset | 1 | 0 | 0 | tt |
+| all | 141 | 22742 | | |
 
 ## Layout of the repository
 
