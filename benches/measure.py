@@ -216,6 +216,17 @@ def report_search(table, vdd, sar_start):
                                         - np.interp(before, table["time"], table["vtap"])))
 
 
+def step_settling(time, vdet, start):
+    """Step of vdet after start, from a settled end, and its 10% settling time."""
+    initial = window_mean(time, vdet, start - 1e-6, start)
+    rough = window_mean(time, vdet, time[-1] - SETTLE_WINDOW, time[-1])
+    if rough - initial <= 0:
+        raise MeasureError("vdet did not rise with the tone")
+    final = settled_final(time, vdet, time[-1], SETTLE_WINDOW, 0.1 * (rough - initial))
+    step = final - initial
+    return step, settle_time(time, vdet, start, final, 0.1 * step)
+
+
 def channel(folder, vdd):
     """Calibration codes, detection and settling after the tone starts."""
     table = read_table(os.path.join(folder, "channel.txt"),
@@ -235,15 +246,9 @@ def channel(folder, vdd):
     report("busy_rises", rising_edges(time, busy, vdd / 2, tone_start))
     report("detect_us", 1e6 * (held_high_from(time, busy, tone_start, vdd) - tone_start))
 
-    # final value from a settled end, then 10% settling
-    initial = window_mean(time, vdet, tone_start - 1e-6, tone_start)
-    rough = window_mean(time, vdet, time[-1] - SETTLE_WINDOW, time[-1])
-    if rough - initial <= 0:
-        raise MeasureError("vdet did not rise with the tone")
-    final = settled_final(time, vdet, time[-1], SETTLE_WINDOW, 0.1 * (rough - initial))
-    step = final - initial
+    step, settle = step_settling(time, vdet, tone_start)
     report("step_mv", 1e3 * step)
-    report("settle_us", 1e6 * settle_time(time, vdet, tone_start, final, 0.1 * step))
+    report("settle_us", 1e6 * settle)
     report("ripple_pct", 100 * peak_to_peak(time, vdet, time[-1] - SETTLE_WINDOW, time[-1]) / step)
     report("idd_ua", 1e6 * window_mean(time, table["idd"], time[-1] - SETTLE_WINDOW, time[-1]))
 

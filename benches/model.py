@@ -142,17 +142,6 @@ def replica_code(vdet_rest, tap0, vl):
     return 64 * (vdet_rest - tap0) / vl
 
 
-def step_settling(time, vdet, start):
-    """Step of vdet after start, and its 10% settling time, as the channel bench measures them."""
-    initial = measure.window_mean(time, vdet, start - 1e-6, start)
-    rough = measure.window_mean(time, vdet, time[-1] - measure.SETTLE_WINDOW, time[-1])
-    if rough - initial <= 0:
-        raise measure.MeasureError("vdet did not rise with the tone")
-    final = measure.settled_final(time, vdet, time[-1], measure.SETTLE_WINDOW, 0.1 * (rough - initial))
-    step = final - initial
-    return step, measure.settle_time(time, vdet, start, final, 0.1 * step)
-
-
 def settle_error_pct(model_time, transistor_time):
     if not (model_time > 0 and transistor_time > 0):
         raise measure.MeasureError("settling times must be positive")
@@ -228,7 +217,7 @@ def block_parameters(root, folder):
     swing = data[:, 0]
     nvt, vl, nvt_least, nvt_most = fit_law(swing, columns["v(vdet)"])
     rest = int(np.argmin(np.abs(swing)))
-    tap0, tap31 = columns["v(tap0)"][rest], columns["v(tap31)"][rest]
+    vdet_rest, tap0, tap31 = columns["v(vdet)"][rest], columns["v(tap0)"][rest], columns["v(tap31)"][rest]
 
     measure.report("gain", gain)
     measure.report("hp_khz", 1e-3 * hp_hz)
@@ -240,7 +229,7 @@ def block_parameters(root, folder):
     measure.report("load_kohm", 1e-3 * resistance)
     measure.report("dac_step_ratio", 64 * (tap31 - tap0) / 31 / vl)
     parameters = {"gain": gain, "hp_hz": hp_hz, "nvt": nvt, "vl": vl, "tau1": tau1, "tau2": tau2,
-                  "rep_code": replica_code(vl, tap0, vl)}
+                  "rep_code": replica_code(vdet_rest, tap0, vl)}
     measure.report("rep_code", parameters["rep_code"])
     return parameters
 
@@ -255,7 +244,7 @@ def transistor_settling(root, folder, amplitude=STEP_AMPLITUDE):
     start = measure.crossing(table["time"], table["v(level)"], amplitude / 2, "rise")
     if abs(start - T_STEP) > 2e-9:
         raise measure.MeasureError(f"the tone steps at {start:g} s, not at {T_STEP:g} s")
-    return step_settling(table["time"], table["v(vdet)"], T_STEP)
+    return measure.step_settling(table["time"], table["v(vdet)"], T_STEP)
 
 
 def compile_model(root, folder):
@@ -281,7 +270,7 @@ def model_settling(binary, folder, parameters, amplitude=STEP_AMPLITUDE, label="
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise measure.MeasureError(f"the model failed: {(done.stdout + done.stderr).strip()}")
     table = measure.read_table(record, ["time", "vdet"])
-    return step_settling(table["time"], table["vdet"], T_STEP)
+    return measure.step_settling(table["time"], table["vdet"], T_STEP)
 
 
 def main():

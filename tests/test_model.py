@@ -155,14 +155,14 @@ class StepSettling(unittest.TestCase):
         time = np.arange(0, start + 14e-6, 2e-9)
         later = np.maximum(time - start, 0)
         rise = 1 - (tau1 * np.exp(-later / tau1) - tau2 * np.exp(-later / tau2)) / (tau1 - tau2)
-        step, settle = model.step_settling(time, 0.15 + 0.04 * rise, start)
+        step, settle = measure.step_settling(time, 0.15 + 0.04 * rise, start)
         self.assertAlmostEqual(step / 0.04, 1, delta=1e-3)
         self.assertAlmostEqual(settle / two_pole_settling(tau1, tau2), 1, delta=0.005)
 
     def test_falling_step_fails(self):
         time = np.arange(0, 30e-6, 2e-9)
         with self.assertRaises(measure.MeasureError):
-            model.step_settling(time, 0.2 - 0.04 * (time > 16e-6), 16e-6)
+            measure.step_settling(time, 0.2 - 0.04 * (time > 16e-6), 16e-6)
 
 
 class Parameters(unittest.TestCase):
