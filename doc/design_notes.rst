@@ -787,6 +787,14 @@ Comparator threshold in the run differs from the search
    code 19, for 151 CPU seconds against 134 with the plain pulse. The
    convergence bench also runs two mismatch samples at tt now.
 
+Cheaper step controls that moved figures
+   A 5 ns step limit in the ripple bench, instead of 2 ns, cut a run from 56
+   to 32 seconds but read 0.93% of ripple where 2 ns reads 0.73% (tt, 20 mV).
+   The comp bench with a 2 ns limit, with or without breakpoints on its
+   clock, gave wrong decisions at 0.3 step at ss_cold that its 0.5 ns step
+   does not. A search started 4 us earlier would meet vdet still moving
+   about 0.2 step at tt. All three benches keep their settings.
+
 Logic flow
 ----------
 
