@@ -792,8 +792,8 @@ Cheaper step controls that moved figures
    to 32 seconds but read 0.93% of ripple where 2 ns reads 0.73% (tt, 20 mV).
    The comp bench with a 2 ns limit, with or without breakpoints on its
    clock, gave wrong decisions at 0.3 step at ss_cold that its 0.5 ns step
-   does not. A search started 4 us earlier would meet vdet still moving
-   about 0.2 step at tt. All three benches keep their settings.
+   does not. Both benches keep their settings. A shorter calibration wait
+   was not simulated.
 
 Logic flow
 ----------
