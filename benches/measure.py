@@ -267,15 +267,20 @@ def channel_pre(folder, vdd):
 
 
 def quiet_figures(table, vdd, until):
-    """vdet over the search and for 20 us after calibration, and busy in those 20 us, with no tone before until."""
+    """vdet over the search and for 20 us after calibration, and busy in those 20 us, with no tone before until.
+
+    A record whose tone starts sooner than 20 us after calibration gives the
+    search figures alone, and says so; the rows of the 20 us figures then find
+    nothing to judge and fail as not measured.
+    """
     time, vdet, busy = table["time"], table["v(vdet)"], table["v(busy)"]
     sar_start = search_start(table, vdd)
     report_search(table, vdd, sar_start)
     end = calibration_end(sar_start)
-    if end + 20e-6 > until:
-        raise MeasureError("the quiet record ends within 20 us of the end of calibration")
+    if end + CLOCK_PERIOD > until:
+        raise MeasureError("the tone starts before calibration ends")
     report("held_code", code_at(table, end, vdd))
-    step = window_mean(time, table["vstep"], end, end + 20e-6)
+    step = window_mean(time, table["vstep"], end, min(end + 20e-6, until))
     if not step > 0:
         raise MeasureError("the DAC step is not positive")
 
@@ -287,6 +292,10 @@ def quiet_figures(table, vdd, until):
     last = vdet_at(sar_start + 5 * BIT_TIME)
     print(f"vdet moved {1e3 * (last - first):+.3f} mV over the search, step {1e3 * step:.3f} mV")
     report("search_drift_steps", abs(last - first) / step)
+    if end + 20e-6 > until:
+        print(f"the tone starts {1e6 * (until - end):.2f} us after calibration: no 20 us quiet record, "
+              "so no quiet_drift_steps or busy_quiet")
+        return
     after = vdet_at(end + CLOCK_PERIOD)
     moments = end + CLOCK_PERIOD * np.arange(2, 201)
     excursion = max((vdet_at(moment) - after for moment in moments), key=abs)

@@ -165,9 +165,14 @@ Icarus co-simulation cost a sixth of each run
    differs from that.
 
 KLU stops at the last time point
-   With the KLU solver the sweep at ff_hot failed with "timestep too small"
-   exactly at the stop time, twice, and ran four times slower than at tt. The
-   default sparse solver finishes it, so no deck selects KLU.
+   With the KLU solver the sweep at ff_hot once failed with "timestep too
+   small" exactly at the stop time, twice, and ran four times slower than at
+   tt, so the decks kept the default sparse solver. With the present netlists
+   and ngspice-45 the same sweep runs to its end with KLU at ff_hot and tt and
+   prints the sparse solver's figures to the fifth digit, and the first 12 us
+   of a flag record (tt sample 1) took 99.6 CPU seconds against 136.6, on the
+   same 9,199 time points, with vdet within 5 nV. Every simulation now selects
+   KLU through the configuration's spice options.
 
 Kickback memory on vdet
    In the whole channel the comparator would not trip with vdet 20 mV above
@@ -794,6 +799,21 @@ Cheaper step controls that moved figures
    clock, gave wrong decisions at 0.3 step at ss_cold that its 0.5 ns step
    does not. Both benches keep their settings. A shorter calibration wait
    was not simulated.
+
+   Three more were tried on the first 12 us of the flag record of tt sample 1
+   and on the comp bench, and dropped. Device bypass (bypass=1) cut the CPU
+   time by 43% but moved vdet by 0.7 mV at 10 us and the DAC output by
+   0.8 mV, a quarter step. Gear integration took 31% more time points. The
+   clock's breakpoints 2 ns apart instead of 1 ns took 20% fewer time points,
+   because ngspice restarts the step at a tenth of the last one after each
+   breakpoint, and gave the same codes in that record; but in the comp bench
+   under a 5 ns limit they gave the wrong decision in 33 of 40 decisions at
+   -0.3 step at tt. With the whole-channel benches' clock (breakpoints 1 ns
+   apart) under a 5 ns limit the comp bench decided every level right at the
+   three corners, but at ss_cold cmp changed state at one falling clock edge
+   (comp_hold 0); under a 2 ns limit it gave wrong decisions at 0.3 step at
+   ss_cold and half the supply current at tt. The comp bench keeps its 0.5 ns
+   step, and the convergence rows judge the whole-channel decisions.
 
 Logic flow
 ----------

@@ -421,11 +421,10 @@ class Bias(unittest.TestCase):
 
 
 def flag_record(level_mv, first_tau=1.2e-6, second_tau=0.6e-6, start_dbmv=14.0, stairs=4, search_drift=0.0,
-                quiet_busy=False):
+                quiet_busy=False, tone_start=37e-6):
     """The flag bench's record around a two-pole detector whose flag level is level_mv."""
     vdd = 1.8
-    time = np.arange(0, 37e-6 + stairs * 5e-6, 5e-9)
-    tone_start = 37e-6
+    time = np.arange(0, tone_start + stairs * 5e-6, 5e-9)
     index = np.floor(np.maximum(time - tone_start, 0) / 5e-6).clip(max=stairs - 1)
     level = np.where(time >= tone_start, 1e-3 * 10 ** ((start_dbmv + 3 * index) / 20), 0.0)
     tone = level * np.sin(2 * math.pi * 1.2e6 * (time - tone_start))
@@ -488,6 +487,20 @@ class Flag(unittest.TestCase):
 
     def test_unsettled_stairs_fail(self):
         status, _ = run_bench("flag", "flag.txt", flag_record(8.0, first_tau=4e-6, second_tau=2e-6))
+        self.assertEqual(status, 1)
+
+    def test_three_stairs_from_the_end_of_calibration(self):
+        # calibration ends at 15.6 us here; a tone from 17 us gives the level and the search figures alone
+        status, figures = run_bench("flag", "flag.txt", flag_record(9.0, start_dbmv=16.0, stairs=3, tone_start=17e-6,
+                                                                    search_drift=0.9e-3))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["level_dbmv"], 20 * math.log10(9.0), delta=0.3)
+        self.assertAlmostEqual(figures["search_drift_steps"], 0.9 / 1.875, delta=0.03)
+        self.assertNotIn("quiet_drift_steps", figures)
+        self.assertNotIn("busy_quiet", figures)
+
+    def test_tone_before_the_end_of_calibration_fails(self):
+        status, _ = run_bench("flag", "flag.txt", flag_record(9.0, start_dbmv=16.0, stairs=3, tone_start=15e-6))
         self.assertEqual(status, 1)
 
 
