@@ -130,6 +130,14 @@ Flag level read on a moving ramp
    back within 0.05 dB with poles of 0.5 to 1.5 us. At tt, nominal, the first
    cut reads 20.77 dBmV at held code 11.
 
+   The staircase now has three stairs, starting 3 dB higher than the four it
+   had (15, 17 and 20 dBmV at ss_cold, tt and ff_hot), which still bracket
+   every level read so far. In ff at 1.62 V, sample 1, three stairs read
+   22.7103 dBmV where four read 22.7119, and the same three stairs started
+   1.2 us after calibration, with no quiet record, read 22.7117. The runs at
+   ff with 1.62 V judge only the flag level, so they start there (t_quiet 0)
+   and take 32 us instead of 57.
+
 Whole channel
 -------------
 
@@ -814,6 +822,26 @@ Cheaper step controls that moved figures
    (comp_hold 0); under a 2 ns limit it gave wrong decisions at 0.3 step at
    ss_cold and half the supply current at tt. The comp bench keeps its 0.5 ns
    step, and the convergence rows judge the whole-channel decisions.
+
+   The ripple bench's figure falls as its step limit shrinks: 0.93% at 5 ns,
+   0.73% at 2 ns, 0.64% at 1 ns and 0.60% at 0.5 ns (tt, 20 mV, with the
+   step 45.4 mV throughout), so the 2 ns limit over-reads by about a fifth.
+   The first 8 us, before the tone, are a third of its time points. Letting
+   the truncation error set the step (trtol=1, reltol=3e-4, 20 ns limit) cut
+   the tt run by a third and read 0.74%, but at ff_hot sample 8 it read
+   1.86% against 1.95%, at ss_cold sample 1 0.47% against 0.43%, with hardly
+   less CPU time there, so the 2 ns limit stays.
+
+Calibration wait kept at 100 cycles
+   The search starts 100 clock cycles after enable. A shorter wait would cut
+   every whole-channel run, so the flag records of the CI run of a89d15c
+   were read for it: the change of vdet's 100 ns mean over 4 us, in steps,
+   with the window starting 10 us after enable (where the search starts),
+   8 us and 7 us. At ss_cold samples 1 and 3 it is 0.26 and 0.25, 0.48 and
+   0.49, and 0.59 and 0.63; at tt and ff_hot at most 0.14, 0.33 and 0.39.
+   (This rough reading is not the search_drift row's measure, which met.)
+   The gain stage's slow mode has not settled sooner at ss_cold, so the wait
+   stays at 100 cycles.
 
 Logic flow
 ----------
