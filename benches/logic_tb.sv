@@ -416,6 +416,17 @@ module logic_tb;
         near_threshold();
         end_case(1, 1);
 
+        // encodings outside the sequence restart calibration from precharge (DR-14)
+        begin_case("state outside the sequence in the run", rep, 4, 1'b0);
+        stray_state(3'd6, RUN_CYCLE + 20);
+        burst(20e-3, 100, 100);
+        end_case(1, 1);
+
+        begin_case("state outside the sequence in the wait", rep, 4, 1'b0);
+        stray_state(3'd7, 60);
+        burst(20e-3, 100, 100);
+        end_case(1, 1);
+
         // split votes, with the no-signal level on a tap
         begin_case("noisy searches at a tap", 12.0, 4, 1'b1);
         repeat_search(8);
@@ -475,6 +486,27 @@ module logic_tb;
         wait_cycle(RUN_CYCLE + 20);
         $display("logic:   %0d bits decided by split votes", split_votes);
         if (split_votes == 0) miss("no bit was decided by a split vote");
+    endtask
+
+    // Put the sequencer's phase register at an encoding outside the sequence in
+    // the given cycle, as a stray upset would. The next clock edge must restart
+    // the sequence from precharge, at its cycle 0, so the checks go on from there.
+    task automatic stray_state(input logic [2:0] encoding, input int cycle);
+        wait_cycle(cycle);
+        @(negedge clk);
+        #10 checking = 1'b0;
+        $deposit(dut.phase, encoding);
+        $display("logic:   phase register set to %0d in cycle %0d", encoding, cycle_now());
+        @(posedge clk);
+        #1 edges = SYNC_EDGES;
+        if (precharge !== 1'b1 || short_inputs !== 1'b1 || busy !== 1'b0)
+            miss($sformatf("precharge %b short %b busy %b after the edge that saw encoding %0d",
+                           precharge, short_inputs, busy, encoding));
+        held_seen = -1;
+        found_ref = 0;
+        ref_tripped = 1'b0;
+        ref_quiet = 0;
+        checking = 1'b1;
     endtask
 
     // drop enable in the given cycle, check the reset state, then calibrate again

@@ -254,7 +254,7 @@ the analog blocks.
      - Limit
      - From
    * - Logic bench failures
-     - 16 cases of wakdet_cal around the model, tt parameters
+     - 18 cases of wakdet_cal around the model, tt parameters
      - 0
      - at most 0
      - RTL and model

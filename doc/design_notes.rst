@@ -1005,27 +1005,36 @@ comparator offset, the margin, and the tone. A burst is a 20 mV tone for
 2   Below tap 0, k0 = 0, margin 0                -0.5     0       burst, dac never wraps to 31
 3   Mid-range                                    15.5     4       burst
 4   Near code 31, saturated                      30.5     4       burst, held code 31
-5   Margin 0                                     12.4     0       burst, busy falls after it
-6   Margin 1                                     12.4     1       burst
-7   Margin 7                                     12.4     7       burst
+5   Margin 0                                     12.05    0       burst, busy falls after it
+6   Margin 1                                     12.05    1       burst
+7   Margin 7                                     12.05    7       burst
 8   Margin 7, saturated at 31                    26.5     7       burst, held code 31
-9   Margin 4, the benches' code                  12.4     4       burst
-10  Held code from the hold cycle (DR-14)        12.4     4       no tone, code traced, busy low
-11  Noisy slow crossing (DR-29)                  12.4     4       tone ramped over 40 us to 2 steps
+9   Margin 4, the benches' code                  12.05    4       burst
+10  Held code from the hold cycle (DR-14)        12.05    4       no tone, code traced, busy low
+11  Noisy slow crossing (DR-29)                  12.05    4       tone ramped over 40 us to 2 steps
                                                                   above the held tap and back, noise
                                                                   on, one rise near the held tap and
                                                                   one fall near the lowered tap
-12  Tone present at enable                       12.4     4       busy within 8 us of calibration
-13  Tone arriving during the search              12.4     4       tone from cycle 115
-14  Enable dropped mid-search                    12.4     4       drop in cycle 120, reset state,
+12  Tone present at enable                       12.05    4       busy within 8 us of calibration
+13  Tone arriving during the search              12.05    4       tone from cycle 115
+14  Enable dropped mid-search                    12.05    4       drop in cycle 120, reset state,
                                                                   then a full calibration and burst
-15  Tone near the threshold                      12.4     4       settles 0.7 step above the held
+15  Tone near the threshold                      12.05    4       settles 0.7 step above the held
                                                                   tap, noise on, one clean rise
-16  Noisy searches at a tap                      12.0     4       eight calibrations, noise on, some
+16  State outside the sequence in the run        12.05    4       phase register set to encoding 6
+                                                                  in cycle 171: precharge, short
+                                                                  and busy low from the next edge,
+                                                                  then a full calibration and burst
+17  State outside the sequence in the wait       12.05    4       encoding 7 in cycle 60, as 16
+18  Noisy searches at a tap                      12.0     4       eight calibrations, noise on, some
                                                                   bits decided by split votes
 ==  ===========================================  =======  ======  ==================================
 
-All 16 cases pass at the tt figures, in about 6 CPU seconds. The entries below
+All 18 cases pass at the tt figures, in about 6 CPU seconds (``signoff sim
+signoff/wakdet.toml logic``). Cases 16 and 17 put the encoding into the
+register with Icarus' $deposit, as an upset would; with the restart's clear
+of the cycle count taken out of the RTL (a scratch edit, not kept) both
+cases fail, at precharge in cycle 18. The entries below
 are the failures met while the bench was written.
 
 Restarted search judged against the old one

@@ -132,8 +132,8 @@ another run.
      - dac and code read 0 for the hold cycle, and stray phase encodings had no way out.
      - minor
      - dac and code show the saturated sum from the hold cycle on; any other encoding restarts at precharge.
-     - Code traces of the channel bench (no cycle at 0 after the search); the logic bench's case for the held code from the hold cycle.
-     - Met: no cycle at code 0 in the channel records or in the logic bench. The restart from a stray encoding is not simulated by any bench.
+     - Code traces of the channel bench (no cycle at 0 after the search); the logic bench's cases for the held code from the hold cycle and for encodings 6 and 7 put into the phase register.
+     - Met: no cycle at code 0 in the channel records or in the logic bench; with encoding 6 in the run and 7 in the wait, precharge and the short rise at the next edge and a full calibration follows (logic bench cases 16 and 17).
    * - DR-15
      - The ripple bench held the comparator in reset and removed a fitted line, and the channel's final value came from the last three IF periods, so neither the kickback nor a slow tail was judged.
      - serious
