@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import numpy as np  # noqa: E402
 
-# the channel deck up to the end of calibration, no tone
-SEARCH_STOP = "17u"
+# the channel deck to the held code, 14.75 us after time zero, no tone
+SEARCH_STOP = "15u"
 CONTROLS = {"bench": ".option xtrtol=7", "tight": ".option xtrtol=1 reltol=1e-4"}
 
 # a decision this close to its tap is the comparator's noise in silicon
