@@ -8,6 +8,11 @@ wakdet noise bench
 * integrated at the preamplifier outputs from 100 Hz to 1 GHz and referred back
 * to the comparator inputs by the preamplifier's gain at 1 kHz. The StrongARM
 * behind the preamplifier is left out; its noise is divided by that gain.
+
+* ngspice's noise analysis does not run under KLU, which the configuration
+* selects for every simulation, so this deck takes the sparse solver back.
+.option sparse
+
 .param margin=4
 .csparam margin={margin}
 .param fif=1.2e6

@@ -131,12 +131,21 @@ Flag level read on a moving ramp
    cut reads 20.77 dBmV at held code 11.
 
    The staircase now has three stairs, starting 3 dB higher than the four it
-   had (15, 17 and 20 dBmV at ss_cold, tt and ff_hot), which still bracket
-   every level read so far. In ff at 1.62 V, sample 1, three stairs read
-   22.7103 dBmV where four read 22.7119, and the same three stairs started
-   1.2 us after calibration, with no quiet record, read 22.7117. The runs at
-   ff with 1.62 V judge only the flag level, so they start there (t_quiet 0)
-   and take 32 us instead of 57.
+   had (15, 17 and 20 dBmV at ss_cold, tt and ff_hot). In ff at 1.62 V,
+   sample 1, three stairs read 22.7103 dBmV where four read 22.7119, and the
+   same three stairs started 1.2 us after calibration, with no quiet record,
+   read 22.7117. The runs at ff with 1.62 V judge only the flag level, so
+   they start there (t_quiet 0).
+
+   With all three stairs of 5 us, the CI run of 8d1c64c gave no flag level
+   at ss_cold samples 1 and 3: their levels lie between the first and the
+   second stair, and the first stair, which rises from the quiet level and so
+   has the smallest rise, still had more than a tenth of its rise to come
+   after 5 us. With four stairs the first was never a bound. The first stair
+   now dwells 7 us, and those two samples read 17.78 and 17.30 dBmV, where
+   four stairs read 17.73 and 17.29. The tone also starts 20.2 us after
+   calibration instead of 21.2 us. A flag record now takes 53 us instead of
+   57, and 33 us at ff with 1.62 V.
 
 Whole channel
 -------------
@@ -180,7 +189,10 @@ KLU stops at the last time point
    prints the sparse solver's figures to the fifth digit, and the first 12 us
    of a flag record (tt sample 1) took 99.6 CPU seconds against 136.6, on the
    same 9,199 time points, with vdet within 5 nV. Every simulation now selects
-   KLU through the configuration's spice options.
+   KLU through the configuration's spice options, except the noise bench:
+   ngspice stops a noise analysis under KLU ("not (yet) supported"), so that
+   deck takes the sparse solver back and prints the figures it printed
+   before.
 
 Kickback memory on vdet
    In the whole channel the comparator would not trip with vdet 20 mV above
