@@ -89,10 +89,10 @@ sequence returns the logic to precharge.
 Electrical characteristics
 --------------------------
 
-All figures in the table are from the CI run of commit 134e237 (``bash
-.ci/run`` in a clean clone on 8 cores, 3,271 s). Rows with samples give the
-range over the fixed-seed mismatch samples. The flag window is 5.85 dB
-(17.29 to 23.14 dBmV) against 8 dB, and the flag level's noise spread,
+All figures in the table are from the CI run of commit 94c7117 (``bash
+.ci/run`` in a clean clone on 8 cores, 1,848 s). Rows with samples give the
+range over the fixed-seed mismatch samples. The flag window is 5.84 dB
+(17.30 to 23.14 dBmV) against 8 dB, and the flag level's noise spread,
 estimated from .noise, is 0.24 to 0.31 dB (1 sigma).
 
 .. list-table::
@@ -162,10 +162,10 @@ estimated from .noise, is 0.24 to 0.31 dB (1 sigma).
      - at most 3% (project row)
      - schematic, core extracted
    * - Flag level
-     - margin 4, 4 samples (ff at 1.62 V: 22.61 to 23.26 dBmV)
+     - margin 4, 4 samples (ff at 1.62 V: 22.62 to 23.27 dBmV)
      - 20.17 to 20.75 dBmV
-     - 17.29 to 18.56 dBmV
-     - 22.58 to 23.14 dBmV
+     - 17.30 to 18.57 dBmV
+     - 22.62 to 23.14 dBmV
      - window at most 8 dB; highest at most 24 dBmV (project row)
      - schematic, core extracted
    * - Bias settling
@@ -288,8 +288,8 @@ Plots
    The whole channel at tt with a 20 mV tone from 17 us. The search runs from
    10.7 to 14.7 us, the held threshold is code 17, and busy rises once, 1.3 us
    after the tone starts, as the DAC drops one step for the hysteresis.
-   Schematic with the core extracted, the CI run of commit 134e237
-   (``bash .ci/run`` in a clean clone on 8 cores, 3,271 s), channel bench at tt.
+   Schematic with the core extracted, the CI run of commit 94c7117
+   (``bash .ci/run`` in a clean clone on 8 cores, 1,848 s), channel bench at tt.
 
 .. figure:: sweep.png
 
@@ -306,16 +306,16 @@ Plots
 .. figure:: sweep_amplitude.png
 
    The model's vdet step and settling time against tone amplitude at tt, with
-   the flag threshold. Model, ``make sweep-amplitude`` at commit 3f33678, with
-   its parameters from the block runs of the model bench at tt
-   (doc/model.rst).
+   the flag threshold. Model, ``make sweep-amplitude`` on a fresh clone of
+   commit 94c7117, with its parameters from the block runs of the model bench
+   at tt (doc/model.rst).
 
 .. figure:: sweep_temperature.png
 
    The model's 20 mV step and flag threshold, and its settling time beside
    the transistors' (model bench), from -40 to 105 C at the tt process and
    1.8 V, each point with its parameters from block runs at that temperature.
-   Model, ``make sweep-temperature`` at commit 3f33678.
+   Model, ``make sweep-temperature`` on a fresh clone of commit 94c7117.
 
 .. figure:: rect_core_layout.png
 

@@ -89,8 +89,8 @@ Review of the first cut and of the revised plan
 The first transistor-level cut, the plan as revised after it, and the
 threshold plan were each reviewed by reading, calculation and runs outside
 the benches. The rows below give each finding with the fix that the design
-now carries and its result. Results are from the CI run of commit 134e237
-(``bash .ci/run`` in a clean clone on 8 cores, 3,271 s), on the schematic with
+now carries and its result. Results are from the CI run of commit 94c7117
+(``bash .ci/run`` in a clean clone on 8 cores, 1,848 s), on the schematic with
 the rectifier core simulated from its extracted layout, unless a row names
 another run.
 
@@ -127,7 +127,7 @@ another run.
      - serious
      - DAC steps of V_L/64 (16 units in parallel a step at 8 times the replica current), the no-signal level at tap12 and margin 4.
      - Flag rows at 3 corners x 4 samples and flag_window_db.
-     - flag_window_db 5.85 dB (17.29 to 23.14 dBmV), met against 8 dB with 2.15 dB to spare. The 7.30 dB of an earlier run came from comparator decisions that the simulator's step made in one sample (design notes, Comparator threshold in the run differs from the search).
+     - flag_window_db 5.84 dB (17.30 to 23.14 dBmV), met against 8 dB with 2.16 dB to spare. The 7.30 dB of an earlier run came from comparator decisions that the simulator's step made in one sample (design notes, Comparator threshold in the run differs from the search).
    * - DR-14
      - dac and code read 0 for the hold cycle, and stray phase encodings had no way out.
      - minor
@@ -143,15 +143,15 @@ another run.
    * - DR-16
      - The flag ramp started at 5 mV, vdet had not settled, and the detector's lag was a guessed constant.
      - serious
-     - After 20 quiet microseconds the tone steps up in 3 dB stairs of 5 us from a few dB under the corner's lowest expected level. The threshold is read from vdet at the deciding evaluation and the level from the static curve through the settled stairs, so the lag does not enter.
+     - After 20 quiet microseconds the tone steps up in three 3 dB stairs (7, 5 and 5 us) from 2 to 3 dB under the corner's lowest expected level. The threshold is read from vdet at the deciding evaluation and the level from the static curve through the settled stairs, so the lag does not enter.
      - Unit test with a two-pole detector of known level (read back within 0.05 dB); flag rows.
-     - Met: the unit tests read the known levels back within 0.05 dB; flag levels 15.84 to 23.15 dBmV over 3 corners x 4 samples.
+     - Met: the unit tests read the known levels back within 0.05 dB; flag levels 17.30 to 23.14 dBmV over 3 corners x 4 samples.
    * - DR-17
      - CI took 2,739 s on 8 cores before the layout, model, flow and faults.
      - serious
      - A per-run time table; the quiet rows share the flag record; the ripple is clocked only for its last 3.5 us; faults aimed at short rows.
      - The wall time of .ci/run in the README.
-     - Not met: see the README's time table; in signoff/pending (ci_time).
+     - Not met: 30 min 53 s on 8 cores and about 13,700 CPU seconds (README's time table); in signoff/pending (ci_time).
    * - DR-18
      - Clocking all 48 ripple runs would take about 8,500 CPU seconds.
      - serious
@@ -199,7 +199,7 @@ another run.
      - fatal
      - The finer steps and margin 4 keep the highest flag level under 24 dBmV.
      - Project rows flag_level_below_20mv (3 corners x 4 samples) and flag_level_below_20mv_low_supply (ff, 1.62 V, 4 samples); whole-channel rows at the other supply end of every corner.
-     - Met: flag_level_below_20mv at most 23.15 dBmV, and 22.84 dBmV at ff with 1.62 V.
+     - Met: flag_level_below_20mv at most 23.14 dBmV, and 23.27 dBmV at ff with 1.62 V.
    * - DR-26
      - The channel bench's step control decided comparator outcomes: tightened, the held code at the hot corner moved.
      - serious
@@ -211,7 +211,7 @@ another run.
      - serious
      - The highest-flag-level row also runs at ff with 1.62 V.
      - flag_level_below_20mv_low_supply; gain_to_gate at the crossed corners (make crossings).
-     - Met: ff at 1.62 V flags at most 22.84 dBmV, under ff_hot's 23.15 dBmV. gain_to_gate holds at every crossed corner (make crossings).
+     - Met: ff at 1.62 V flags at most 23.27 dBmV, 0.13 dB over ff_hot's 23.14 dBmV and 0.73 dB under the 24 dBmV row. gain_to_gate holds at every crossed corner (make crossings).
    * - DR-28
      - Comparator noise alone can take half a fine step in 19% of calibrations, and no transient shows it.
      - serious
@@ -229,7 +229,7 @@ another run.
      - serious
      - Per-run time table in the README; the quiet rows share the flag records; a flag window per corner; the convergence check as one search-only command bench.
      - The per-run table and the wall time in the README.
-     - The per-run time table is in the README.
+     - The per-run time table is in the README: 13,700 CPU seconds in the CI run of 94c7117, under the 14,400 of 30 minutes on 8 cores, and 30 min 53 s of wall time.
    * - DR-31
      - The drift went on after calibration, so at ss_cold two samples raised busy with a 3.5 mV tone.
      - fatal

@@ -122,7 +122,8 @@ at each corner. You run it with
 or at all three corners with ``make model-sim``.
 
 The table is the model bench of the CI run of commit 134e237, which printed
-the same figures as the runs made while the model was written.
+the same figures as the runs made while the model was written; the CI run of
+94c7117 printed them again, but for the sixth digit of two.
 
 .. list-table:: Model bench, schematic with the extracted core
    :header-rows: 1
@@ -208,7 +209,8 @@ Amplitude
     make sweep-amplitude
 
 writes build/sweep_amplitude/sweep_amplitude.csv and doc/sweep_amplitude.png.
-At tt the flag threshold is 13.66 mV over the no-signal level, which the
+The table below is from that command on a fresh clone of commit 94c7117,
+which took 45 CPU seconds. At tt the flag threshold is 13.66 mV over the no-signal level, which the
 detection law meets at 11.24 mV. The transistor column is the sweep bench at
 tt (``signoff sim signoff/wakdet.toml sweep --corner tt``), read against its
 no-tone level. Its 5 us stairs have not quite settled, so it reads a few
@@ -276,6 +278,8 @@ Signoff writes the temperature as ``.temp`` into the header that every deck of
 the bench includes, so the block simulations, and with them every parameter,
 are taken at that temperature. The sweep writes
 build/sweep_temperature/sweep_temperature.csv and doc/sweep_temperature.png.
+The table below is from that command on a fresh clone of commit 94c7117,
+which took about 3.6 CPU minutes, two simulations at a time.
 
 .. list-table:: Model at 20 mV over temperature, tt, 1.8 V
    :header-rows: 1
@@ -292,8 +296,8 @@ build/sweep_temperature/sweep_temperature.csv and doc/sweep_temperature.png.
      - 11.01
      - 9.09
      - 3.434
-     - 3.636
-     - 5.55
+     - 3.641
+     - 5.68
    * - -15
      - 52.05
      - 11.96

@@ -41,33 +41,31 @@ common-centroid array by a Magic script and simulated from its extraction.
 
 ## Results
 
-The table below is spec/table.md of the CI run of commit 134e237 (`bash .ci/run`
-in a clean clone on 8 cores, 3,271 s). Every transistor figure comes from the
+The table below is spec/table.md of the CI run of commit 94c7117 (`bash .ci/run`
+in a clean clone on 8 cores, 1,848 s). Every transistor figure comes from the
 schematic with estimated wire loads, except that the rectifier core is
 simulated from its extracted layout in every bench of the channel; signoff
 labels such mixed runs "on the schematic". The model row compares the
 real-number model with those transistors. The logic rows come from the RTL in
 Icarus (around the model for the logic bench) and from the logic routed by
-the OpenROAD flow, timed with its extracted parasitics. In that run the only
-failure was a stale pending row for the flag-window spare, which the run
-showed met and which is now removed; with it gone the verdict of that run is
-SIGNOFF OPEN for wakdet.toml, with bias settling the one unmet row, and
-SIGNOFF PASS for wakdet_rect_core.toml (DRC in KLayout and Magic, LVS,
+the OpenROAD flow, timed with its extracted parasitics. The verdict of that
+run is SIGNOFF OPEN for wakdet.toml, with bias settling the one unmet row,
+and SIGNOFF PASS for wakdet_rect_core.toml (DRC in KLayout and Magic, LVS,
 extraction, and the signal-to-replica ratio over 3 corners x 8 samples). The
-flag window, the goal flag_window_db, is 5.85 dB (17.29 to 23.14 dBmV) against
-8 dB, with 2.15 dB to spare.
+flag window, the goal flag_window_db, is 5.84 dB (17.30 to 23.14 dBmV) against
+8 dB, with 2.16 dB to spare.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Busy flag after a 20 mV tone starts, whole channel at typical | at most 8 | 1.299 | us | tt | 1.299 | 1.299 | met on the schematic |
 | Busy flag after a 20 mV tone starts, whole channel | at most 8 | 1.5987 | us | ff_hot | 1.099 | 1.5987 | met on the schematic |
 | Output within 10% of its final value after a 20 mV tone starts, core extracted | at most 8 | 4.3595 | us | ss_cold | 3.3497 | 4.3595 | met on the schematic |
-| Output ripple, peak to peak, as a share of the output step, with 2 degrees of I/Q phase error | at most 3 | 1.95 | % | ff_hot amp=0.02 sample 8 | 0.23122 | 1.95 | met on the schematic |
+| Output ripple, peak to peak, as a share of the output step, with 2 degrees of I/Q phase error | at most 3 | 1.9505 | % | ff_hot amp=0.02 sample 8 | 0.23122 | 1.9505 | met on the schematic |
 | Output rise as the input goes from 5 to 50 mV | at least 150 | 244.21 | mV | ff_hot | 244.21 | 466.13 | met on the schematic |
 | Least output step between rising input amplitudes from 5 to 50 mV | at least 0 | 2.0438 | mV | ff_hot | 2.0438 | 3.1954 | met on the schematic |
-| Highest busy-flag level after calibration, for the flag window | at most 33.98 | 23.14 | dBmV | ff_hot sample 4 | 17.29 | 23.14 | met on the schematic (stretch) |
-| Lowest busy-flag level after calibration, for the flag window | at least 13.98 | 17.29 | dBmV | ss_cold sample 3 | 17.29 | 23.14 | met on the schematic (stretch) |
-| Every bias within 1% of its final value after enable | at most 2 | 3.0103 | us | ss_cold | 2.632 | 3.0103 | missed on the schematic |
+| Highest busy-flag level after calibration, for the flag window | at most 33.98 | 23.137 | dBmV | ff_hot sample 4 | 17.3 | 23.137 | met on the schematic (stretch) |
+| Lowest busy-flag level after calibration, for the flag window | at least 13.98 | 17.3 | dBmV | ss_cold sample 3 | 17.3 | 23.137 | met on the schematic (stretch) |
+| Every bias within 1% of its final value after enable | at most 2 | 3.0057 | us | ss_cold | 2.632 | 3.0057 | missed on the schematic |
 | Supply current, calibrated, clock running, 50 mV tone | at most 300 | 162.29 | uA | tt amp=0.05 | 162.29 | 162.29 | met on the schematic |
 | Threshold margin over the rms detector and comparator noise, estimated from .noise | at least 6 | 13.97 | sigma | ss_cold | 13.97 | 18.13 | met on the schematic |
 | Phase margin of the resistive-feedback inverter stage, loaded by the rectifier | at least 45 | 76.921 | deg | ss_cold | 76.921 | 79.933 | met on the schematic |
@@ -79,34 +77,34 @@ flag window, the goal flag_window_db, is 5.85 dB (17.29 to 23.14 dBmV) against
 | Worst setup slack of the routed logic at the slow and fast corners with 5% derate | at least 0 | 5.1 | ns | tt | 5.1 | 5.1 | met |
 | Worst hold slack of the routed logic at the slow and fast corners with 5% derate | at least 0 | 0.1265 | ns | tt | 0.1265 | 0.1265 | met |
 | Detailed-route violations of the logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Output ripple, peak to peak, as a share of the output step, whole channel with the comparator clocked, 20 mV | at most 3 | 1.507 | % | ff_hot | 0.72155 | 1.507 | met on the schematic |
-| Busy after calibration with a tone present from enable, whole channel | at least 1 | 1 |  | tt amp=0.02 t_stop=1.9e-05 t_tone=0 | 1 | 1 | met on the schematic |
-| Rising edges of busy after a 20 mV tone starts, whole channel | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Search decisions that change when the step control is tightened, unless vdet sat within a tenth of a step of the DAC output | at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
+| Search decisions that change when the step control is tightened, in a mismatch sample, unless vdet sat within a tenth of a step of the DAC output | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Decision is 1 with vdet one step above the DAC output | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Decision is 0 with vdet one step below the DAC output | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Decision is 1 with vdet at 1.05 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| cmp holds its decision through the reset phase | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Highest busy-flag level, at least 2 dB under a 20 mV tone | at most 24 | 23.137 | dBmV | ff_hot sample 4 | 17.3 | 23.137 | met on the schematic |
+| Highest busy-flag level, fast and hot at 1.62 V, at least 2 dB under a 20 mV tone | at most 24 | 23.266 | dBmV | ff_hot t_quiet=0 vdd=1.62 sample 4 | 22.619 | 23.266 | met on the schematic |
 | Busy flag after a 20 mV tone starts, whole channel at typical process and temperature, each supply end | at most 8 | 1.1989 | us | tt vdd=1.62 | 1.1988 | 1.1989 | met on the schematic |
 | Busy flag after a 20 mV tone starts, whole channel, slow and cold at 1.98 V | at most 8 | 0.79902 | us | ss_cold vdd=1.98 | 0.79902 | 0.79902 | met on the schematic |
 | Busy flag after a 20 mV tone starts, whole channel, fast and hot at 1.62 V | at most 8 | 1.599 | us | ff_hot vdd=1.62 | 1.599 | 1.599 | met on the schematic |
 | Rising edges of busy after a 20 mV tone starts, whole channel at the other supply ends | at most 1 | 1 |  | tt vdd=1.62 | 1 | 1 | met on the schematic |
 | Rising edges of busy after a 20 mV tone starts, slow and cold at 1.98 V | at most 1 | 1 |  | ss_cold vdd=1.98 | 1 | 1 | met on the schematic |
 | Rising edges of busy after a 20 mV tone starts, fast and hot at 1.62 V | at most 1 | 1 |  | ff_hot vdd=1.62 | 1 | 1 | met on the schematic |
-| Search decisions that change when the step control is tightened, unless vdet sat within a tenth of a step of the DAC output | at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
-| Search decisions that change when the step control is tightened, in a mismatch sample, unless vdet sat within a tenth of a step of the DAC output | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Highest busy-flag level, at least 2 dB under a 20 mV tone | at most 24 | 23.14 | dBmV | ff_hot sample 4 | 17.29 | 23.14 | met on the schematic |
-| Highest busy-flag level, fast and hot at 1.62 V, at least 2 dB under a 20 mV tone | at most 24 | 23.262 | dBmV | ff_hot vdd=1.62 sample 4 | 22.612 | 23.262 | met on the schematic |
-| vdet movement between the first and the last decision of the search, no tone | at most 0.25 | 0.215 | steps | ss_cold sample 1 | 0.0027581 | 0.215 | met on the schematic |
+| Output ripple, peak to peak, as a share of the output step, whole channel with the comparator clocked, 20 mV | at most 3 | 1.507 | % | ff_hot | 0.72155 | 1.507 | met on the schematic |
+| Busy after calibration with a tone present from enable, whole channel | at least 1 | 1 |  | tt amp=0.02 t_stop=1.9e-05 t_tone=0 | 1 | 1 | met on the schematic |
+| Rising edges of busy after a 20 mV tone starts, whole channel | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| vdet movement between the first and the last decision of the search, no tone | at most 0.25 | 0.21498 | steps | ss_cold sample 1 | 0.002758 | 0.21498 | met on the schematic |
 | Largest vdet movement in the 20 us after calibration, no tone | at most 0.25 | 0.16277 | steps | ss_cold sample 4 | 0.021231 | 0.16277 | met on the schematic |
 | Busy raised in the 20 us after calibration, no tone | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Replica output above vdd/2 | at most 30 | 5.6485 | mV | ss_cold | 4.1467 | 5.6485 | met on the schematic |
 | Replica output below vdd/2 | at least -30 | 4.1467 | mV | tt | 4.1467 | 5.6485 | met on the schematic |
 | Gain at 1.2 MHz from the source EMF to a rectifier gate | at least 3.5, at most 4.5 | 4.1546 |  | ss_cold | 3.9598 | 4.1546 | met on the schematic |
 | Closed-loop bandwidth of the gain stage into the rectifier | at least 20 | 44.692 | MHz | ss_cold | 44.692 | 67.215 | met on the schematic |
-| vdet step at 20 mV over the I0 law, with n*V_T taken from the 10 mV step | at least 0.8 | 0.98313 |  | ss_cold | 0.98313 | 0.99541 | met on the schematic |
-| Decision is 1 with vdet one step above the DAC output | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Decision is 0 with vdet one step below the DAC output | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Decision is 1 with vdet at 1.05 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| cmp holds its decision through the reset phase | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| vdet step at 20 mV over the I0 law, with n*V_T taken from the 10 mV step | at least 0.8 | 0.98313 |  | ss_cold | 0.98313 | 0.99539 | met on the schematic |
 | On-resistance of each input short at mid-supply | at most 200 | 140.97 | Ohm | ss_cold | 21.204 | 140.97 | met on the schematic |
-| vdet change through the search window, t_en + 10 to 14 us, no tone | at most 0.66 | 0.2746 | mV | tt sample 2 | 0.0075 | 0.2746 | met on the schematic |
-| vdet change through the search window, t_en + 10 to 14 us, no tone | at most 0.48 | 0.3488 | mV | ss_cold sample 4 | 0.2395 | 0.3488 | met on the schematic |
+| vdet change through the search window, t_en + 10 to 14 us, no tone | at most 0.66 | 0.2747 | mV | tt sample 2 | 0.0075 | 0.2747 | met on the schematic |
+| vdet change through the search window, t_en + 10 to 14 us, no tone | at most 0.48 | 0.349 | mV | ss_cold sample 4 | 0.2395 | 0.349 | met on the schematic |
 | vdet change through the search window, t_en + 10 to 14 us, no tone | at most 0.88 | 0.0976 | mV | ff_hot sample 4 | 0.0252 | 0.0976 | met on the schematic |
 | Largest vdet excursion from its value at t_en + 15 us over the next 20 us, no tone | at most 0.66 | 0.0171 | mV | tt sample 2 | 0.0017 | 0.0171 | met on the schematic |
 | Largest vdet excursion from its value at t_en + 15 us over the next 20 us, no tone | at most 0.48 | 0.0428 | mV | ss_cold sample 4 | 0.0338 | 0.0428 | met on the schematic |
@@ -148,38 +146,43 @@ shortest bench at the six crossed corners of supply, temperature and passives
 (doc/crossings.rst). `signoff sim signoff/wakdet.toml BENCH --corner tt` runs
 one bench while you work.
 
-The whole of `.ci/run` took 3,271 s (55 minutes) on 8 cores in that run,
-over the 30-minute aim, and about 22,700 CPU seconds of simulation, so a
-2-core machine would need more than three hours. The table below gives each
-bench's runs in that run, made by `python3 tests/run_times.py
-build/signoff/wakdet` from the run folders' file times (each run is one
-ngspice thread, so its seconds are CPU seconds). The flag runs, 16 records of
-57 us with the logic, are nearly half of the total. The ripple runs, whose
-deck had not changed, took 31% longer than in the previous CI run, so part of
-the rise is the machine.
+The whole of `.ci/run` took 30 min 53 s on 8 cores in that run (1,848 s from
+the build to the last check), just over the 30-minute aim, and about 13,700
+CPU seconds of simulation, so a 2-core machine would need close to two hours.
+The table below gives each bench's runs in that run, made by `python3
+tests/run_times.py build/signoff/wakdet` from the run folders' file times
+(each run is one ngspice thread, so its seconds are CPU seconds). The flag
+runs, 16 records of 53 us with the logic (33 us at ff with 1.62 V), are 43% of
+the total. From the CI run of a89d15c (3,317 s, about 23,600 CPU seconds) the
+time fell with the KLU solver in every simulation but the noise bench, three
+flag stairs instead of four, no quiet record in the flag runs at 1.62 V and
+convergence searches that end at the held code; the design notes give each
+change and what it moved. The same unchanged ripple deck took 2,462 s in the
+CI run of 8d1c64c and 2,024 s in this one, so a run's time varies by about a
+tenth from run to run.
 
 | Bench | Runs | Seconds in all | Longest run | Longest at |
 |---|---|---|---|---|
-| flag | 16 | 10389 | 751 | ss_cold_sample_2 |
-| ripple | 48 | 3365 | 86 | ss_cold_amp_0.02_sample_3 |
-| channel | 8 | 2741 | 372 | ff_hot_vdd_1.62 |
-| converge | 3 | 2229 | 747 | tt_sample_2 |
-| comp | 3 | 1577 | 582 | ss_cold |
-| channel_pre | 6 | 1468 | 268 | ff_hot_amp_0.05_t_stop_1.9e-05_t_tone_0 |
-| flow | 1 | 253 | 253 | tt |
-| sweep | 3 | 200 | 69 | tt |
-| bias | 3 | 184 | 66 | tt |
-| drift | 12 | 156 | 17 | ff_hot_sample_4 |
-| model | 3 | 80 | 29 | tt |
-| startup | 3 | 34 | 12 | tt |
-| gain_op | 15 | 23 | 2 | ss_cold_sample_3 |
-| noise | 3 | 19 | 9 | ss_cold |
-| cm_loop | 6 | 13 | 3 | ss_cold_precharge_high_1 |
-| gain_loop | 3 | 7 | 3 | tt |
-| logic | 1 | 3 | 3 | tt |
-| short | 3 | 1 | 0 | tt |
+| flag | 16 | 5852 | 476 | ff_hot_sample_4 |
+| ripple | 48 | 2024 | 56 | ff_hot_amp_0.05_sample_6 |
+| converge | 3 | 1488 | 512 | ff_hot |
+| channel | 8 | 1452 | 242 | tt_amp_0.05 |
+| comp | 3 | 1150 | 397 | ss_cold |
+| channel_pre | 6 | 808 | 148 | ss_cold_amp_0.02_t_stop_1.9e-05_t_tone_0 |
+| flow | 1 | 242 | 242 | tt |
+| bias | 3 | 210 | 79 | ff_hot |
+| sweep | 3 | 144 | 52 | ss_cold |
+| model | 3 | 118 | 43 | tt |
+| drift | 12 | 111 | 11 | tt_sample_4 |
+| startup | 3 | 48 | 16 | ss_cold |
+| noise | 3 | 26 | 15 | ss_cold |
+| gain_op | 15 | 21 | 2 | ss_cold_sample_1 |
+| cm_loop | 6 | 14 | 3 | ss_cold |
+| gain_loop | 3 | 9 | 4 | ss_cold |
+| logic | 1 | 6 | 6 | tt |
+| short | 3 | 1 | 0 | ss_cold |
 | reset | 1 | 0 | 0 | tt |
-| all | 141 | 22742 | | |
+| all | 141 | 13726 | | |
 
 ## Layout of the repository
 
