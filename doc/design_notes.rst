@@ -812,6 +812,28 @@ Comparator threshold in the run differs from the search
    code 19, for 151 CPU seconds against 134 with the plain pulse. The
    convergence bench also runs two mismatch samples at tt now.
 
+Flag trip at ss_cold decided by the step
+   In the CI run of 94c7117 ss_cold sample 2 read 18.42 dBmV, where the run
+   of a89d15c read 18.17. The settled stairs agree within 0.04 mV, but busy
+   rose two clock periods later, with vdet 0.48 mV higher over the quiet
+   level (threshold read as 8.93 mV against 8.44). The same record rerun with
+   xtrtol=1 and reltol=1e-4 (1,116 CPU seconds against about 400) puts the
+   threshold at 8.45 mV and the level at 18.17 dBmV. With the benches' step
+   control, the decision that should have tripped, with vdet about 0.17 step
+   of V_L/64 above the threshold the tight record shows, did not. This is the
+   same effect as cmp changing state at a falling edge in the comp bench at
+   ss_cold under the 5 ns limit: at small overdrive the StrongARM at ss_cold
+   can still be regenerating after the last breakpoint, 7 ns after the edge,
+   where the step grows to several nanoseconds. The convergence rows judge
+   the search only, at ff_hot and tt, so no row caught it. The flag window
+   does not rest on this sample (17.30 to 23.14 dBmV), and the error is
+   below the flag level's noise spread at ss_cold (0.31 dB, 1 sigma, from
+   .noise), but the figure is the simulator's, so the item stays open in
+   signoff/pending (flag_trip_converged). Each breakpoint costs about five
+   time points of the 75 in a clock period, so three more, further into the
+   period, would add about a fifth to every whole-channel run; none was
+   simulated.
+
 Cheaper step controls that moved figures
    A 5 ns step limit in the ripple bench, instead of 2 ns, cut a run from 56
    to 32 seconds but read 0.93% of ripple where 2 ns reads 0.73% (tt, 20 mV).
