@@ -829,10 +829,18 @@ Flag trip at ss_cold decided by the step
    does not rest on this sample (17.30 to 23.14 dBmV), and the error is
    below the flag level's noise spread at ss_cold (0.31 dB, 1 sigma, from
    .noise), but the figure is the simulator's, so the item stays open in
-   signoff/pending (flag_trip_converged). Each breakpoint costs about five
-   time points of the 75 in a clock period, so three more, further into the
-   period, would add about a fifth to every whole-channel run; none was
-   simulated.
+   signoff/pending (flag_trip_converged).
+
+   With the clock's breakpoints carried on, 1 ns apart, to 12 ns after the
+   edge, the same record reads 18.07 dBmV: busy rises one clock period
+   before the tight record, with vdet 0.06 step under the tight threshold,
+   inside the tenth of a step that the convergence rows leave to noise. That
+   record has 25% more time points (53,049 against 42,267). The comp bench at
+   ss_cold under the 5 ns limit with those breakpoints decides every level
+   right and holds cmp through every reset phase, where breakpoints to 7 ns
+   let cmp change state at one falling edge. Neither change is kept yet: it
+   would add about a quarter to every whole-channel run, against the CI's
+   30-minute aim.
 
 Cheaper step controls that moved figures
    A 5 ns step limit in the ripple bench, instead of 2 ns, cut a run from 56
