@@ -838,9 +838,15 @@ Flag trip at ss_cold decided by the step
    record has 25% more time points (53,049 against 42,267). The comp bench at
    ss_cold under the 5 ns limit with those breakpoints decides every level
    right and holds cmp through every reset phase, where breakpoints to 7 ns
-   let cmp change state at one falling edge. Neither change is kept yet: it
-   would add about a quarter to every whole-channel run, against the CI's
-   30-minute aim.
+   let cmp change state at one falling edge. A smaller charge tolerance, so
+   that the truncation error of the latch's femtofarad nodes counts, read
+   18.07 dBmV with chgtol=1e-15 (21% more time points) and 18.29 dBmV with
+   1e-16 (57% more). Over these five step controls the threshold in vdet
+   terms lies between 8.23 and 8.93 mV, 0.35 step of V_L/64 (step 1.99 mV),
+   and the level between 18.07 and 18.42 dBmV; the comparator's noise at
+   ss_cold is 0.29 step (1 sigma, from .noise). None of these controls is
+   kept yet: the cheapest would add about a fifth to every whole-channel run,
+   against the CI's 30-minute aim, and none has been shown to converge.
 
 Cheaper step controls that moved figures
    A 5 ns step limit in the ripple bench, instead of 2 ns, cut a run from 56
