@@ -334,9 +334,9 @@ Bias settling misses its 2 us limit (3.01 us at ss_cold), after three
 recorded attempts, because the gain stage's gate ties open 2.6 us after enable
 and the step pulls vgb, the replica and the string. The model settles about
 0.2 us before the transistors at every corner, because it leaves out a small
-common-mode move of the rectifier gates and the load's third pole. One flag
-level, ss_cold sample 2, is 0.25 dB high in the table: rerun with a tight step
-control it reads 18.17 dBmV, because with the benches' step control the
-comparator at ss_cold can be late to trip at small overdrive (design notes,
+common-mode move of the rectifier gates and the load's third pole. The flag
+levels at ss_cold carry the simulator's step: sample 2 reads 18.42 dBmV in the
+table and 18.07 to 18.29 dBmV under four tighter step controls, because at
+small overdrive the comparator at ss_cold can be late to trip (design notes,
 Flag trip at ss_cold decided by the step). Every open item is listed in
 signoff/pending, which each CI run prints.
