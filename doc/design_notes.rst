@@ -762,6 +762,19 @@ Bias settling, third attempt
    settle within about 0.5 us, which its 0.27 us C_f and 14 dB of loop gain do
    not give.
 
+   The ss_cold record of the CI run of 94c7117 shows why the string is last:
+   rtop and tap12 are 5.4% high 2.0 us after enable, from the precharge
+   release at 1.9 us, and 3.3% low at 2.7 us, from the gain stage's gate
+   ties, while vgb moves only 1.5 mV (0.29%); the replica current follows
+   exp(vgb/nV_T), so the string moves about ten times more than vgb. The
+   gain outputs themselves leave the 1% band until 2.23 us. A first trial of
+   a fourth attempt, in a scratch copy of that run, tied the rectifier gates
+   and their bias resistors to a copy of vgb behind 91 or 274 kOhm and 4 or
+   8 pF, so that the release charge would not reach the replica's vgb. The
+   copy charges only through that resistor, so the gates settled after 7 us,
+   or not within the record, and the string later still. A copy held to vgb
+   by a switch through precharge would be the next trial.
+
 Flag stairs read before they settle
    At ss_cold two samples failed the flag measurement: the stair just under
    the threshold ended 0.2 mV short of the threshold it would settle above, so
