@@ -772,8 +772,15 @@ Bias settling, third attempt
    and their bias resistors to a copy of vgb behind 91 or 274 kOhm and 4 or
    8 pF, so that the release charge would not reach the replica's vgb. The
    copy charges only through that resistor, so the gates settled after 7 us,
-   or not within the record, and the string later still. A copy held to vgb
-   by a switch through precharge would be the next trial.
+   or not within the record, and the string later still. With an nfet switch
+   (W 2, L 0.5) holding the copy to vgb while precharge is high, the record
+   settles in 2.24 us (91 kOhm and 4 pF: vgb 1.39 us, the string 2.18 us,
+   the gain outputs 2.24 us, now the last), 2.24 us with 274 kOhm and
+   2.45 us with 2 pF. Precharge ended 1.3 or 1.5 us after enable in that
+   scratch deck brings the gain outputs in by 1.81 or 1.98 us, but the copy
+   is then let go before vgb has settled, and the string takes 3.8 or
+   3.6 us. None of this is in the design yet; the switched copy at the
+   design's precharge is the lead for a fourth attempt.
 
 Flag stairs read before they settle
    At ss_cold two samples failed the flag measurement: the stair just under
