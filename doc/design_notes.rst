@@ -779,8 +779,12 @@ Bias settling, third attempt
    2.45 us with 2 pF. Precharge ended 1.3 or 1.5 us after enable in that
    scratch deck brings the gain outputs in by 1.81 or 1.98 us, but the copy
    is then let go before vgb has settled, and the string takes 3.8 or
-   3.6 us. None of this is in the design yet; the switched copy at the
-   design's precharge is the lead for a fourth attempt.
+   3.6 us. In the 91 kOhm, 4 pF record the string is no longer last for the
+   release: the copy's 4 pF on vgb through precharge slows vgb's start (0.74%
+   low at 1.5 us against 0.17% without it), so tap12 is still 8.6% low when
+   precharge ends, and the gain outputs rise 1.15% over their final value
+   0.25 us after the release. None of this is in the design yet; the
+   switched copy at the design's precharge is the lead for a fourth attempt.
 
 Flag stairs read before they settle
    At ss_cold two samples failed the flag measurement: the stair just under
