@@ -783,8 +783,13 @@ Bias settling, third attempt
    release: the copy's 4 pF on vgb through precharge slows vgb's start (0.74%
    low at 1.5 us against 0.17% without it), so tap12 is still 8.6% low when
    precharge ends, and the gain outputs rise 1.15% over their final value
-   0.25 us after the release. None of this is in the design yet; the
-   switched copy at the design's precharge is the lead for a fourth attempt.
+   0.25 us after the release. With 1 pF, or no capacitor, the release
+   charge reaches vgb through the resistor and the record takes 2.47 or
+   2.79 us; with the switch held until the gate ties open, 0.7 us after
+   precharge, it takes 3.12 us, as the release charge passes to vgb. The
+   gain outputs take 2.22 to 2.24 us in every variant, so they need their
+   own fix. None of this is in the design yet; the switched copy with 4 pF
+   at the design's precharge is the lead for a fourth attempt.
 
 Flag stairs read before they settle
    At ss_cold two samples failed the flag measurement: the stair just under
