@@ -210,8 +210,8 @@ Amplitude
 
 writes build/sweep_amplitude/sweep_amplitude.csv and doc/sweep_amplitude.png.
 The table below is from that command on a fresh clone of commit 94c7117,
-which took 45 CPU seconds. At tt the flag threshold is 13.66 mV over the no-signal level, which the
-detection law meets at 11.24 mV. The transistor column is the sweep bench at
+which took 45 CPU seconds. At tt the flag threshold is 13.66 mV over the
+no-signal level, which the detection law meets at 11.24 mV. The transistor column is the sweep bench at
 tt (``signoff sim signoff/wakdet.toml sweep --corner tt``), read against its
 no-tone level. Its 5 us stairs have not quite settled, so it reads a few
 percent low beside the model's settled step.
