@@ -45,7 +45,12 @@ Calibration sequence
 --------------------
 
 Enable is synchronised to the clock and resets the logic while it is low. The
-sequence below counts cycles of the 10 MHz clock from the synchronised
+logic has no power-on reset. Hold enable low from power-up until the supply
+and the clock are running. With enable high from power-up the logic can start
+in any phase, hold a wrong code and raise busy with no tone until enable
+falls.
+
+The sequence below counts cycles of the 10 MHz clock from the synchronised
 enable.
 
 .. list-table::
@@ -259,7 +264,7 @@ the analog blocks.
      - at most 0
      - RTL and model
    * - Unknown outputs after reset
-     - enable low, and high, at power-up, in Icarus
+     - enable low at power-up, and high at power-up then pulsed low, in Icarus
      - 0
      - at most 0
      - RTL

@@ -242,3 +242,9 @@ another run.
      - Six crossed corners in signoff/crossings/wakdet_crossings.toml, which includes the main configuration, so every row of a bench is judged there; the whole-channel rows at the other supply ends (ss_cold at 1.98 V, ff_hot at 1.62 V, tt at both) are project rows in CI.
      - ``make crossings`` (short, gain_op, gain_loop, cm_loop, startup, bias, sweep, comp and noise at each crossed corner, nominal), doc/crossings.rst; the supply-end rows in CI.
      - Every row holds at every crossed corner except bias_settling (2.33 to 4.13 us), which misses at the locked corners too and is listed in signoff/pending; the supply-end rows are met in the CI run (detection 1.00 to 1.40 us, one rise of busy).
+   * - User documents
+     - The README called enable low a power-down and allowed an unloaded vdet, and no document required enable low at power-up.
+     - serious
+     - Both now state the power-up rule, the biased comparator and the 0.5 pF load.
+     - None
+     - Documents only.

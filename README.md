@@ -33,9 +33,9 @@ common-centroid array by a Magic script and simulated from its extraction.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in_ip, in_in, in_qp, in_qn | analog in | I and Q, 1.2 MHz, 5 to 50 mV differential peak, common mode vdd/2, from 2 kOhm |
 | clk | digital in | 10 MHz decision clock |
-| enable | digital in | high runs the channel; low powers it down and resets the logic |
+| enable | digital in | high runs the channel. Low resets the logic and gates the bias of every block but the comparator, which has no enable and stays biased, so the channel does not fall to leakage. Hold it low from power-up until the supply and the clock are running |
 | margin[2:0] | digital in | threshold margin in DAC steps, sampled when calibration ends |
-| vdet | analog out | filtered detector voltage, 0.5 pF load at most |
+| vdet | analog out | filtered detector voltage, 0.5 pF load (the ripple and settling figures hold at 0.5 pF) |
 | busy | digital out | high while the filtered energy is above the threshold, low during calibration |
 | code[4:0] | digital out | DAC code under test during calibration, then the held threshold code |
 
