@@ -158,8 +158,10 @@ time fell with the KLU solver in every simulation but the noise bench, three
 flag stairs instead of four, no quiet record in the flag runs at 1.62 V and
 convergence searches that end at the held code; the design notes give each
 change and what it moved. The same unchanged ripple deck took 2,462 s in the
-CI run of 8d1c64c and 2,024 s in this one, so a run's time varies by about a
-tenth from run to run.
+CI run of 8d1c64c and 2,024 s in this one, and the same circuits and benches
+took 2,200 s from the build to the last check and about 16,400 CPU seconds in
+the CI run of 04ab73a, with every figure unchanged, so a run's time varies by
+up to a fifth from run to run.
 
 | Bench | Runs | Seconds in all | Longest run | Longest at |
 |---|---|---|---|---|
