@@ -67,17 +67,18 @@ channel: setup all
 	python3 benches/plots.py channel $(CHANNEL_RUN)/channel.txt build/channel_tt.png \
 	  "wakdet channel at tt, 20 mV tone, schematic (signoff sim channel --corner tt)"
 
-# each block's shortest bench at the crossed corners, nominal, two runs at a time
+# each block's shortest bench at the crossed corners, nominal, CROSSING_JOBS runs at a time
 CROSSINGS := signoff/crossings/wakdet_crossings.toml
 CROSSING_CORNERS := ss_cold_1v98 ss_hot_1v62 ff_hot_1v62 ff_cold_1v98 ff_hot_rc_high ss_cold_rc_low
 CROSSING_BENCHES := comp sweep startup bias noise gain_op gain_loop cm_loop short
+CROSSING_JOBS ?= 2
 # Every run gets its own --out folder, so two corners of one bench can run at once
 # and each deck and log is kept beside the run's output.
 crossings: all
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
-	  xargs -P 2 -n 2 sh -c 'echo "crossings: running $$0 at $$1"; \
+	  xargs -P $(CROSSING_JOBS) -n 2 sh -c 'echo "crossings: running $$0 at $$1"; \
 	    signoff sim $(CROSSINGS) $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$$0.$$1 \
 	      >build/crossings/$$0.$$1.log 2>&1; \
 	    echo "signoff sim exit status $$?" >>build/crossings/$$0.$$1.log'

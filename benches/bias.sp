@@ -22,7 +22,7 @@ vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 
 .control
 save v(en) v(xdut.ibias_cm) v(xdut.xptat.pg) v(xdut.xptat.ng) v(xdut.xptat.nr)
-+ v(xdut.vbn) v(xdut.vbp) v(xdut.vgb) v(xdut.g_ip) v(xdut.g_in) v(xdut.g_qp) v(xdut.g_qn)
++ v(xdut.vbn) v(xdut.vbp) v(xdut.vgb) v(xdut.vgb_s) v(xdut.g_ip) v(xdut.g_in) v(xdut.g_qp) v(xdut.g_qn)
 + v(xdut.gi_p) v(xdut.gi_n) v(xdut.gq_p) v(xdut.gq_n) v(xdut.d_sig) v(xdut.d_rep)
 + v(xdut.xload.rtop) v(xdut.xcomp.pbias) v(xdut.tap12)
 echo "enable at 0.5 us, recording every bias to 16.5 us"
@@ -32,7 +32,7 @@ echo "writing bias.txt"
 set wr_singlescale
 set wr_vecnames
 wrdata bias.txt v(en) v(xdut.ibias_cm) v(xdut.xptat.pg) v(xdut.xptat.ng) v(xdut.xptat.nr)
-+ v(xdut.vbn) v(xdut.vbp) v(xdut.vgb) v(xdut.g_ip) v(xdut.g_in) v(xdut.g_qp) v(xdut.g_qn)
++ v(xdut.vbn) v(xdut.vbp) v(xdut.vgb) v(xdut.vgb_s) v(xdut.g_ip) v(xdut.g_in) v(xdut.g_qp) v(xdut.g_qn)
 + v(xdut.gi_p) v(xdut.gi_n) v(xdut.gq_p) v(xdut.gq_n) v(xdut.d_sig) v(xdut.d_rep)
 + v(xdut.xload.rtop) v(xdut.xcomp.pbias) v(xdut.tap12)
 .endc

@@ -7,7 +7,9 @@ vgnd vss 0 0
 
 * bias chain that produces the DAC taps
 xtie vss vss vdd vdd en tie_lo sky130_fd_sc_hd__conb_1
-xptat en ibias_cm vgb vdd vss wakdet_ptat
+xptat en ibias_cm vgb vgb_s vdd vss wakdet_ptat
+* the start-up bias output into its eight diode units, as in wakdet_rect_in
+xsb_load vgb_s vgb_s vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=30 nf=1 mult=8 m=8
 xcmbias vbn vbp ibias_cm en vdd vss wakdet_cmbias
 xrect vgb vgb vgb vgb vgb d_sig d_rep vss wakdet_rect_core
 xload d_sig d_rep vdet_unused

@@ -1,12 +1,12 @@
 * static controls of the analog channel, through kit cells
 
-* Enable at t_en, precharge for 1.9 us after it as the logic does, inputs not
+* Enable at t_en, precharge for 1.1 us after it as the logic does, inputs not
 * shorted, DAC code 16. The deck drives clk_s.
 vdrv vdrv 0 {vdd}
 xclk clk_s 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
 xen en_s 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
-vpre pre_s 0 pwl(0 {vdd} {t_en+1.9u} {vdd} {t_en+1.9u+1n} 0)
+vpre pre_s 0 pwl(0 {vdd} {t_en+1.1u} {vdd} {t_en+1.1u+1n} 0)
 xpre pre_s 0 0 vdrv vdrv precharge sky130_fd_sc_hd__buf_2
 xshort 0 0 0 vdrv vdrv short sky130_fd_sc_hd__buf_2
 xb0 0 0 0 vdrv vdrv b0 sky130_fd_sc_hd__buf_2

@@ -23,11 +23,11 @@ xgain_i in_ip in_in gi_p gi_n vbn vbp precharge vdd_gain 0 wakdet_gain
 xgain_q in_qp in_qn gq_p gq_n vbn vbp precharge vdd 0 wakdet_gain
 
 * bias
-xptat en ibias_cm vgb vdd 0 wakdet_ptat
+xptat en ibias_cm vgb vgb_s vdd 0 wakdet_ptat
 xcmbias vbn vbp ibias_cm en vdd 0 wakdet_cmbias
 
 * rectifier load
-xrect_in gi_p gi_n gq_p gq_n g_ip g_in g_qp g_qn vgb precharge vdd 0 wakdet_rect_in
+xrect_in gi_p gi_n gq_p gq_n g_ip g_in g_qp g_qn vgb vgb_s precharge vdd 0 wakdet_rect_in
 xrect g_ip g_in g_qp g_qn vgb d_sig d_rep 0 wakdet_rect_core
 
 * fold mirrors and filter

@@ -7,7 +7,7 @@ module logic_tb;
     localparam real CLOCK_NS      = 100.0;
     localparam real IF_HZ         = 1.2e6;
     localparam int  SYNC_EDGES    = 2;
-    localparam int  PRECHARGE_END = 18;
+    localparam int  PRECHARGE_END = 10;
     localparam int  SEARCH_CYCLE  = 100;
     localparam int  BIT_CYCLES    = 8;
     localparam int  VOTE_FIRST    = 3;

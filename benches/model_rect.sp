@@ -6,7 +6,9 @@ ven en_s 0 {vdd}
 xen en_s 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 
 * bias
-xptat en ibias_cm vgb vdd 0 wakdet_ptat
+xptat en ibias_cm vgb vgb_s vdd 0 wakdet_ptat
+* the start-up bias output into its eight diode units, as in wakdet_rect_in
+xsb_load vgb_s vgb_s 0 0 sky130_fd_pr__nfet_01v8 L=1.2 W=30 nf=1 mult=8 m=8
 xcmbias vbn vbp ibias_cm en vdd 0 wakdet_cmbias
 
 * I gates swung by vswing each way about vgb, Q gates at vgb

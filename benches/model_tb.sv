@@ -28,9 +28,9 @@ module model_tb;
         if (handle == 0) $fatal(1, "model_tb: cannot write %s", record);
         $fwrite(handle, "time vdet threshold amplitude\n");
 
-        // enable, then precharge for 1.9 us as the logic does
+        // enable, then precharge for 1.1 us as the logic does
         #(t_en * 1e9) enable = 1'b1;
-        #(1.9e3) precharge = 1'b0;
+        #(1.1e3) precharge = 1'b0;
 
         // one amplitude step, in phase with the model's tone
         #(t_step * 1e9 - $realtime) model.amplitude = step_amplitude;

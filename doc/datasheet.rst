@@ -60,14 +60,16 @@ enable.
      - Cycles
      - Action
    * - Precharge
-     - 0 to 17
+     - 0 to 9
      - Inputs shorted; x and the output of each gain half tied to its input,
-       gate biases tied, rectifier gates tied to vgb while the biases start
+       gate biases tied, rectifier gates tied to their bias vgb_s, which is
+       joined to vgb, while the biases start
    * - Wait
-     - 18 to 99
-     - Inputs shorted; the gain stages' gate ties open about 0.7 us and the
-       rectifier gate ties about 1.4 us after precharge ends; vdet and the
-       replica settle
+     - 10 to 99
+     - Inputs shorted; vgb_s is split from vgb as precharge ends; the gain
+       stages' gate ties open 0.4 to 0.6 us after precharge ends, vgb_s
+       rejoins vgb 0.45 to 0.75 us after it, and the rectifier gate ties
+       open 1.2 to 1.8 us after it; vdet and the replica settle
    * - Search
      - 100 to 139
      - Five bits of eight cycles each find the lowest code k0 at which the

@@ -487,10 +487,10 @@ Gain-stage DC loop
 Each gain half now has DC feedback through its own NMOS gate bias. The far
 end of Rbn is a node f instead of vbn. Ra (257 kOhm) ties f to vbn and Rfb
 (1.46 MOhm) ties it to the half's output, so f carries 15% of the output, and
-C_f (1.25 pF to vbn) low-passes it with 0.27 us. In wakdet_cmbias the replica
+C_f (0.63 pF to vbn) low-passes it with 0.14 us. In wakdet_cmbias the replica
 NMOS and Mvbn take their gate from frep, which Ra_rep and Rfb_rep divide from
 vbn and rep in the same ratio (the error amplifier's tail, first on frep as
-well, now takes vbn; see Integration below). The replica resistors
+well and then on vbn, now takes the PTAT diode; see Integration below). The replica resistors
 are four times those of a half because the replica is one device unit against
 four. frep is therefore the NMOS gate bias, and vbn sits below it (0.608 V
 against 0.652 V at tt). A half whose output equals the replica level has its
@@ -500,14 +500,16 @@ whatever its own devices would give.
 Without this loop a half's output rests where its own devices put it, and any
 charge left on C_n and C_p at release decays with R_b*C*(1 + loop gain), 5 to
 9 us, right through the search. The DC loop has 14 dB of gain at low
-frequency, crosses over at 89 to 134 kHz with 94 degrees of margin, and is
-24 to 32 dB down at 1.2 MHz. A residue at release therefore settles in about
+frequency, crosses over at 91 to 137 kHz with 98 to 99 degrees of margin,
+and is 21 to 26 dB down at 1.2 MHz (gain_loop bench at tt, ss_cold and
+ff_hot, schematic, with C_f halved for the start-up; it was 24 to 32 dB
+down with 1.25 pF). A residue at release therefore settles in about
 1 us instead of 8 us, while the gain at the IF rose by only 2 to 5%.
 
 The x and output ties still follow precharge, so the outputs stay at the input
 level while the biases start and cannot drag vgb through C_c. The gate ties
-(gn to f, gp to vbp) follow hold, which an RC of 1 MOhm and 1 pF and two
-inverters in each cell keep high for about 0.7 us after precharge falls. The
+(gn to f, gp to vbp) follow hold, which an RC of 0.7 MOhm and 1 pF and two
+inverters in each cell keep high for 0.4 to 0.6 us after precharge falls. The
 step of each output at release, which is the half's own offset from the input,
 therefore settles in a single-pole loop with the gates tied. Half-size dummies
 on both sides of the NMOS gate tie take back most of its channel charge when
@@ -726,12 +728,22 @@ Replica loop with an inner positive loop
    of -1100 at 10 Hz, with its phase rising as the gain fell, which is the
    mark of an open-loop right-half-plane pole, so a phase margin read from it
    meant nothing (the measurement now refuses a loop whose phase at its
-   reference frequency is not that of negative feedback). The tail takes its
-   gate from vbn, which rep moves only slightly and the other way, and has ten
-   units for the same 20 uA at tt. The phase margin is 73.6, 68.0 and
-   76.5 degrees at tt, ss_cold and ff_hot with precharge low, and 83.7, 79.9
-   and 85.1 degrees with it high (``signoff sim signoff/wakdet.toml cm_loop``,
-   schematic).
+   reference frequency is not that of negative feedback). The tail then took
+   its gate from vbn, which rep moves only slightly and the other way.
+
+Replica loop starved at start-up
+   With the tail on vbn, the slow process at 1.98 V and -40 C (crossing
+   ss_cold_1v98) did not start cleanly: vbn overshot to 1.17 V, then fell to
+   0.14 V at 0.3 us once frep rose, which cut the tail current, so the error
+   amplifier could not move vbpi, rep stayed 0.4 to 0.9 V high and frep held
+   vbn 15 to 17% low until 1.3 us. Precharge ended into that state, the gain
+   outputs jumped by 400 mV and the bias record took 3.36 us. The tail now
+   takes its gate from the PTAT diode (ibias), five units for 12.5 I_cm (19 uA
+   at tt), so its current does not depend on the loop it serves: vbn is
+   within 1.2% by 0.6 us and 0.3% by 1.0 us at that crossing, in a scratch
+   copy of its bias record. The phase margin is 73.4, 68.8 and 75.9 degrees at tt, ss_cold and
+   ff_hot with precharge low, and 83.4, 80.3 and 84.8 degrees with it high
+   (``signoff sim signoff/wakdet.toml cm_loop``, schematic).
 
 Rectifier gates released onto a moving gain output
    In mismatch samples at ss_cold vdet dipped by up to 24 mV about 1.5 us after
@@ -750,46 +762,69 @@ Rectifier gates released onto a moving gain output
 
 Bias settling, third attempt
    With the rectifier gate ties held past the gain outputs' release, the
-   bias bench reads 2.64 us at tt, 3.01 us at ss_cold and 2.63 us at ff_hot
-   (``signoff run``, schematic with the core extracted). The rectifier gates
-   stay on vgb, but the gain stage's own gate ties open about 2.6 us after
-   enable, and that step pulls vgb, the replica current and the string (tap12
-   and rtop are the last to settle). The first attempt lengthened precharge
-   to 18 cycles (2.57 us at ss_cold), and the second added the vgb boost, the
-   reference kick, the low parking of the load and the vl preset (2.65, 3.60
-   and 2.56 us once the gain stage's DC loop was in). The row stays pending.
-   Moving every release before 1.5 us would need the gain stage's DC loop to
-   settle within about 0.5 us, which its 0.27 us C_f and 14 dB of loop gain do
-   not give.
+   bias bench read 2.64 us at tt, 3.01 us at ss_cold and 2.63 us at ff_hot
+   (``signoff run``, schematic with the core extracted, CI run of 94c7117).
+   The first attempt lengthened precharge to 18 cycles (2.57 us at ss_cold),
+   and the second added the vgb boost, the reference kick, the low parking of
+   the load and the vl preset (2.65, 3.60 and 2.56 us once the gain stage's
+   DC loop was in). A copy of vgb behind 91 kOhm and 4 pF for the gate
+   network, held to vgb through precharge, gave 2.24 us at ss_cold in a
+   scratch copy of that run, but its capacitor slowed vgb and the gain
+   outputs were then last; it was not kept.
 
-   The ss_cold record of the CI run of 94c7117 shows why the string is last:
-   rtop and tap12 are 5.4% high 2.0 us after enable, from the precharge
-   release at 1.9 us, and 3.3% low at 2.7 us, from the gain stage's gate
-   ties, while vgb moves only 1.5 mV (0.29%); the replica current follows
-   exp(vgb/nV_T), so the string moves about ten times more than vgb. The
-   gain outputs themselves leave the 1% band until 2.23 us. A first trial of
-   a fourth attempt, in a scratch copy of that run, tied the rectifier gates
-   and their bias resistors to a copy of vgb behind 91 or 274 kOhm and 4 or
-   8 pF, so that the release charge would not reach the replica's vgb. The
-   copy charges only through that resistor, so the gates settled after 7 us,
-   or not within the record, and the string later still. With an nfet switch
-   (W 2, L 0.5) holding the copy to vgb while precharge is high, the record
-   settles in 2.24 us (91 kOhm and 4 pF: vgb 1.39 us, the string 2.18 us,
-   the gain outputs 2.24 us, now the last), 2.24 us with 274 kOhm and
-   2.45 us with 2 pF. Precharge ended 1.3 or 1.5 us after enable in that
-   scratch deck brings the gain outputs in by 1.81 or 1.98 us, but the copy
-   is then let go before vgb has settled, and the string takes 3.8 or
-   3.6 us. In the 91 kOhm, 4 pF record the string is no longer last for the
-   release: the copy's 4 pF on vgb through precharge slows vgb's start (0.74%
-   low at 1.5 us against 0.17% without it), so tap12 is still 8.6% low when
-   precharge ends, and the gain outputs rise 1.15% over their final value
-   0.25 us after the release. With 1 pF, or no capacitor, the release
-   charge reaches vgb through the resistor and the record takes 2.47 or
-   2.79 us; with the switch held until the gate ties open, 0.7 us after
-   precharge, it takes 3.12 us, as the release charge passes to vgb. The
-   gain outputs take 2.22 to 2.24 us in every variant, so they need their
-   own fix. None of this is in the design yet; the switched copy with 4 pF
-   at the design's precharge is the lead for a fourth attempt.
+Bias settling, fourth attempt
+   Cause, read from the ss_cold record of the CI run of 94c7117: the replica
+   and the string follow exp(vgb/(n*V_T)), so their 1% band is 0.34 to
+   0.53 mV of vgb, and while the rectifier gates were tied to vgb the four
+   C_c put the gain outputs' releases on it. The precharge release at 1.9 us
+   put the string 5.4% high at 2.0 us, and the gain stage's gate ties, which
+   opened at 2.6 us, 3.3% low at 2.7 us. The gain stage could not release
+   earlier, because C_f tied f to vbn at enable and f was still 20 to 44 mV
+   from its equilibrium.
+
+   Fix, in the design:
+
+   - The rectifier gate network (the four ties and R_b) sits on vgb_s, a
+     bias of its own in wakdet_rect_in: eight diode units as in the core,
+     fed by an eight-unit output of the reference (vgb's current, so the
+     same density) with a boost like vgb's. A switch with half-size dummies
+     joins vgb_s to vgb while precharge is high, opens as precharge falls
+     and closes again 0.45 to 0.75 us later, just after the gain stage's
+     gate ties have opened; the rectifier gate ties open 1.2 to 1.8 us after
+     precharge. In the run phase signal and replica gates therefore share
+     one node, and the split leaves no gain error between them.
+   - Precharge ends 1.1 us after enable (10 cycles instead of 18), and C_f is
+     halved to 0.63 pF, so f starts near its equilibrium.
+   - The gain stage's gate ties open 0.4 to 0.6 us after precharge (0.7 MOhm
+     timer instead of 1 MOhm).
+   - The error amplifier of the replica loop takes its tail bias from the
+     PTAT diode (Replica loop starved at start-up, above).
+
+   The bias bench then reads 1.60, 1.73 and 1.52 us at tt, ss_cold and
+   ff_hot, and 1.86 us at ss_cold with 1.98 V (``signoff sim
+   signoff/wakdet.toml bias``, schematic); the CI figures with the extracted
+   core are in the datasheet. vgb_s is recorded with the other biases.
+
+   Trials that failed, each in a scratch copy of the bias deck: with C_f
+   kept at 1.25 pF and the same timing, the gain outputs were still 3.9% off
+   0.4 us after the release and vdet moved 1.3 mV through the search window
+   at ss_cold; with the gain stage's ties 0.35 us after precharge, the join
+   0.5 us after and the rectifier ties 0.65 us after, the gain outputs still
+   had a 0.5% tail when the rectifier gates were let go, and vdet moved
+   1.0 mV through the search window at ss_cold (limit 0.48 mV); with the vl
+   preset ended at 1.0 us, vdet took 7.8 us to settle at ss_cold. So the join
+   and the rectifier ties wait for the gain stage, and the vl preset is
+   unchanged (it ends 1.4 to 1.8 us after enable). A vgb_s of four units at
+   half of vgb's current recovered from the release too slowly: joined 0.6
+   to 1.0 us after precharge, it left two of four mismatch samples at
+   ss_cold at 2.14 and 2.19 us, and joined 0.45 to 0.75 us after, vgb_s was
+   still 0.55% low and the nominal ss_cold record took 2.17 us. With eight
+   units and the earlier join those samples read 2.005 and 1.95 us, and two
+   more 1.61 and 1.77 us (mismatch through ngspice's seed in a scratch copy,
+   no CI row); the nominal record is not slower. The rejoin still moves vgb
+   by a share of the two groups' mismatch, which the string follows ten
+   times over, so ss_cold sample 2 stays 5 ns over the limit (listed in
+   signoff/pending).
 
 Flag stairs read before they settle
    At ss_cold two samples failed the flag measurement: the stair just under

@@ -14,7 +14,7 @@ module wakdet_cal (
     output logic       busy
 );
 
-    localparam int PRECHARGE_END = 18;
+    localparam int PRECHARGE_END = 10;
     localparam int SAR_START     = 100;
     localparam int BIT_CYCLES    = 8;
     localparam int VOTE_FIRST    = 3;

@@ -11,11 +11,12 @@ xgain_i in_ip in_in gi_p gi_n vbn vbp precharge vdd vss wakdet_gain
 xgain_q in_qp in_qn gq_p gq_n vbn vbp precharge vdd vss wakdet_gain
 
 * bias
-xptat en ibias_cm vgb vdd vss wakdet_ptat
+xptat en ibias_cm vgb vgb_s vdd vss wakdet_ptat
 xcmbias vbn vbp ibias_cm en vdd vss wakdet_cmbias
 
 * rectifier, replica and filter
-xrect_in gi_p gi_n gq_p gq_n g_ip g_in g_qp g_qn vgb precharge vdd vss wakdet_rect_in
+* the gate network sits on vgb_s, which rejoins vgb once the gain stage has released
+xrect_in gi_p gi_n gq_p gq_n g_ip g_in g_qp g_qn vgb vgb_s precharge vdd vss wakdet_rect_in
 xrect g_ip g_in g_qp g_qn vgb d_sig d_rep vss wakdet_rect_core
 xload d_sig d_rep vdet
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15

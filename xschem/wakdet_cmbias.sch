@@ -235,7 +235,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=Mtail
 W=5
 L=0.5
 nf=1
-mult=10
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -246,10 +246,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1320 270 0 1 {name=l50 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1280 300 0 0 {name=l51 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1280 300 0 0 {name=l51 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1320 330 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 300 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {ten units on vbn, 20 uA at tt: on frep the tail formed a positive inner loop through rep; slews vbp through the precharge load} 1260 345 0 0 0.2 0.2 {}
+T {five units on the PTAT diode, 12.5 I_cm (19 uA at tt): on vbn a low vbn starved the tail at start-up, on frep it formed a positive inner loop} 1260 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=Min_rep
 W=4
 L=1

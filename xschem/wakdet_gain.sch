@@ -17,7 +17,7 @@ C {iopin.sym} -900 -240 0 0 {name=p9 lab=vss}
 T {The inverter gates are biased apart and AC coupled from the virtual ground x, so the stage keeps headroom at 1.62 V and -40 C.} -900 -250 0 0 0.25 0.25 {}
 T {Each NMOS gate takes its DC from f through Rbn, and f carries 15% of the output over vbn through Rfb and Ra, low-passed by C_f.} -900 -220 0 0 0.25 0.25 {}
 T {That DC loop holds each output at the replica level and settles in about 1 us; at 1.2 MHz its gain is under -24 dB.} -900 -190 0 0 0.25 0.25 {}
-T {While precharge is high, x and the output are tied to the input. The gate ties stay on until hold falls, about 0.7 us later,} -900 -160 0 0 0.25 0.25 {}
+T {While precharge is high, x and the output are tied to the input. The gate ties stay on until hold falls, 0.4 to 0.6 us later,} -900 -160 0 0 0.25 0.25 {}
 T {so the output step at release settles with the gates tied and only the small charge of the gate ties remains.} -900 -130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 350 0 0 {name=Mpre_inv_p
 W=0.84
@@ -525,11 +525,11 @@ C {lab_pin.sym} 2350 30 0 0 {name=l204 sig_type=std_logic lab=f_p}
 C {lab_pin.sym} 2330 0 0 0 {name=l205 sig_type=std_logic lab=vss}
 T {257 kOhm. f equals the replica gate when the output is at the replica} 2310 75 0 0 0.2 0.2 {}
 T {level, so vbn sits 15% of (replica - vbn) below the gate} 2310 95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 200 0 0 {name=Cf_p model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 200 0 0 {name=Cf_p model=cap_mim_m3_1 W=17.7 L=17.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2350 170 0 0 {name=l206 sig_type=std_logic lab=f_p}
 C {lab_pin.sym} 2350 230 0 0 {name=l207 sig_type=std_logic lab=vbn}
-T {1.25 pF to vbn, 0.27 us with 218 kOhm. f follows vbn at enable} 2310 245 0 0 0.2 0.2 {}
-T {without charging C_f, and the loop keeps 94 deg margin} 2310 265 0 0 0.2 0.2 {}
+T {0.63 pF to vbn, 0.14 us with 218 kOhm: f is near equilibrium} 2310 245 0 0 0.2 0.2 {}
+T {when precharge falls 1.1 us after enable} 2310 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=Mdum_p
 W=0.42
 L=0.15
@@ -595,11 +595,11 @@ C {lab_pin.sym} 2350 730 0 0 {name=l222 sig_type=std_logic lab=f_n}
 C {lab_pin.sym} 2330 700 0 0 {name=l223 sig_type=std_logic lab=vss}
 T {257 kOhm. f equals the replica gate when the output is at the replica} 2310 775 0 0 0.2 0.2 {}
 T {level, so vbn sits 15% of (replica - vbn) below the gate} 2310 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 900 0 0 {name=Cf_n model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 900 0 0 {name=Cf_n model=cap_mim_m3_1 W=17.7 L=17.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2350 870 0 0 {name=l224 sig_type=std_logic lab=f_n}
 C {lab_pin.sym} 2350 930 0 0 {name=l225 sig_type=std_logic lab=vbn}
-T {1.25 pF to vbn, 0.27 us with 218 kOhm. f follows vbn at enable} 2310 945 0 0 0.2 0.2 {}
-T {without charging C_f, and the loop keeps 94 deg margin} 2310 965 0 0 0.2 0.2 {}
+T {0.63 pF to vbn, 0.14 us with 218 kOhm: f is near equilibrium} 2310 945 0 0 0.2 0.2 {}
+T {when precharge falls 1.1 us after enable} 2310 965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=Mdum_n
 W=0.42
 L=0.15
@@ -666,18 +666,18 @@ C {lab_pin.sym} -280 400 0 1 {name=l239 sig_type=std_logic lab=vdd}
 T {charges slow to vdd during precharge} -340 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -50 400 0 0 {name=Rhold
 W=0.35
-L=1000
+L=700
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -50 370 0 0 {name=l240 sig_type=std_logic lab=slow}
 C {lab_pin.sym} -50 430 0 0 {name=l241 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -70 400 0 0 {name=l242 sig_type=std_logic lab=vss}
-T {1 MOhm, 1.8 uA only while precharge is high} -90 445 0 0 0.2 0.2 {}
+T {0.7 MOhm, 2.6 uA only while precharge is high} -90 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 400 0 0 {name=Chold model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 150 370 0 0 {name=l243 sig_type=std_logic lab=slow}
 C {lab_pin.sym} 150 430 0 0 {name=l244 sig_type=std_logic lab=vss}
-T {1 pF: hold falls about 0.7 us after precharge at tt} 110 445 0 0 0.2 0.2 {}
+T {1 pF: hold falls 0.4 to 0.6 us after precharge} 110 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 360 0 0 {name=Mhold_inv1_p
 W=0.84
 L=0.15

@@ -8,6 +8,7 @@ T {PTAT beta-multiplier current reference} 0 -400 0 0 0.6 0.6 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=en}
 C {opin.sym} -300 -270 0 0 {name=p2 lab=ibias_cm}
 C {opin.sym} -300 -240 0 0 {name=p3 lab=ibias_rect}
+C {opin.sym} -300 -225 0 0 {name=p6 lab=ibias_s}
 C {iopin.sym} -300 -210 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MINVP
@@ -361,3 +362,41 @@ C {lab_pin.sym} 1980 650 0 0 {name=lb15 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2020 620 0 1 {name=lb16 sig_type=std_logic lab=boost_src}
 C {lab_pin.sym} 2020 650 0 1 {name=lb17 sig_type=std_logic lab=vdd}
 T {W/L 20, adds 2.2 to 3.1 times ibias_rect while on} 1940 695 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=MPS
+W=2
+L=2
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 -330 0 1 {name=ls1a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 -300 0 0 {name=ls1b sig_type=std_logic lab=pg}
+C {lab_pin.sym} 3020 -270 0 1 {name=ls1c sig_type=std_logic lab=ibias_s}
+C {lab_pin.sym} 3020 -300 0 1 {name=ls1d sig_type=std_logic lab=vdd}
+T {8 units as MPRECT: vgb_s's eight diodes at the density of vgb's} 2940 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 650 0 0 {name=MPBOOST_S
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 620 0 1 {name=ls2a sig_type=std_logic lab=boost_src}
+C {lab_pin.sym} 2380 650 0 0 {name=ls2b sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2420 680 0 1 {name=ls2c sig_type=std_logic lab=ibias_s}
+C {lab_pin.sym} 2420 650 0 1 {name=ls2d sig_type=std_logic lab=vdd}
+T {W/L 20 as MPBOOST, so vgb_s starts with vgb} 2340 695 0 0 0.2 0.2 {}

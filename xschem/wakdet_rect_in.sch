@@ -14,6 +14,7 @@ C {opin.sym} -500 -100 0 0 {name=p6 lab=g_in}
 C {opin.sym} -500 -60 0 0 {name=p7 lab=g_qp}
 C {opin.sym} -500 -20 0 0 {name=p8 lab=g_qn}
 C {iopin.sym} -500 20 0 0 {name=p9 lab=vgb}
+C {iopin.sym} -500 40 0 0 {name=p13 lab=vgb_s}
 C {ipin.sym} -500 60 0 0 {name=p10 lab=precharge}
 C {iopin.sym} -500 100 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -500 140 0 0 {name=p12 lab=vss}
@@ -29,7 +30,7 @@ L=940
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 20 0 0 {name=l3 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 0 20 0 0 {name=l3 sig_type=std_logic lab=vgb_s}
 C {lab_pin.sym} 0 80 0 0 {name=l4 sig_type=std_logic lab=g_ip}
 C {lab_pin.sym} -20 50 0 0 {name=l5 sig_type=std_logic lab=vss}
 T {0.93 MOhm, sets the 150 kHz corner} -40 95 0 0 0.2 0.2 {}
@@ -47,7 +48,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 140 20 0 1 {name=l6 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 140 20 0 1 {name=l6 sig_type=std_logic lab=vgb_s}
 C {lab_pin.sym} 100 50 0 0 {name=l7 sig_type=std_logic lab=hold_r}
 C {lab_pin.sym} 140 80 0 1 {name=l8 sig_type=std_logic lab=g_ip}
 C {lab_pin.sym} 140 50 0 1 {name=l9 sig_type=std_logic lab=vss}
@@ -61,7 +62,7 @@ L=940
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 300 20 0 0 {name=l12 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 300 20 0 0 {name=l12 sig_type=std_logic lab=vgb_s}
 C {lab_pin.sym} 300 80 0 0 {name=l13 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 280 50 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 420 50 0 0 {name=Mpre_in
@@ -78,7 +79,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 20 0 1 {name=l15 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 440 20 0 1 {name=l15 sig_type=std_logic lab=vgb_s}
 C {lab_pin.sym} 400 50 0 0 {name=l16 sig_type=std_logic lab=hold_r}
 C {lab_pin.sym} 440 80 0 1 {name=l17 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 440 50 0 1 {name=l18 sig_type=std_logic lab=vss}
@@ -91,7 +92,7 @@ L=940
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 20 0 0 {name=l21 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 600 20 0 0 {name=l21 sig_type=std_logic lab=vgb_s}
 C {lab_pin.sym} 600 80 0 0 {name=l22 sig_type=std_logic lab=g_qp}
 C {lab_pin.sym} 580 50 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 50 0 0 {name=Mpre_qp
@@ -108,7 +109,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 740 20 0 1 {name=l24 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 740 20 0 1 {name=l24 sig_type=std_logic lab=vgb_s}
 C {lab_pin.sym} 700 50 0 0 {name=l25 sig_type=std_logic lab=hold_r}
 C {lab_pin.sym} 740 80 0 1 {name=l26 sig_type=std_logic lab=g_qp}
 C {lab_pin.sym} 740 50 0 1 {name=l27 sig_type=std_logic lab=vss}
@@ -121,7 +122,7 @@ L=940
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 900 20 0 0 {name=l30 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 900 20 0 0 {name=l30 sig_type=std_logic lab=vgb_s}
 C {lab_pin.sym} 900 80 0 0 {name=l31 sig_type=std_logic lab=g_qn}
 C {lab_pin.sym} 880 50 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 50 0 0 {name=Mpre_qn
@@ -138,7 +139,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1040 20 0 1 {name=l33 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 1040 20 0 1 {name=l33 sig_type=std_logic lab=vgb_s}
 C {lab_pin.sym} 1000 50 0 0 {name=l34 sig_type=std_logic lab=hold_r}
 C {lab_pin.sym} 1040 80 0 1 {name=l35 sig_type=std_logic lab=g_qn}
 C {lab_pin.sym} 1040 50 0 1 {name=l36 sig_type=std_logic lab=vss}
@@ -366,3 +367,137 @@ footprint=1206
 device="wire load estimate"}
 C {lab_pin.sym} 1300 390 0 0 {name=lh50 sig_type=std_logic lab=hold_r}
 C {lab_pin.sym} 1300 450 0 0 {name=lh51 sig_type=std_logic lab=vss}
+T {start-up bias vgb_s for the gate network, split from vgb while the gain stage releases} 0 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=Msb
+W=30
+L=1.2
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 970 0 1 {name=ls1a sig_type=std_logic lab=vgb_s}
+C {lab_pin.sym} -20 1000 0 0 {name=ls1b sig_type=std_logic lab=vgb_s}
+C {lab_pin.sym} 20 1030 0 1 {name=ls1c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=ls1d sig_type=std_logic lab=vss}
+T {8 units as in the core, fed vgb's current: same density, so vgb_s meets vgb within the mirrors' mismatch; about 70 uS against 7.5 pF at tt, 0.11 us} -60 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=Mjoin
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 970 0 1 {name=ls2a sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 380 1000 0 0 {name=ls2b sig_type=std_logic lab=join}
+C {lab_pin.sym} 420 1030 0 1 {name=ls2c sig_type=std_logic lab=vgb_s}
+C {lab_pin.sym} 420 1000 0 1 {name=ls2d sig_type=std_logic lab=vss}
+T {about 1 kOhm against the 30 kOhm of either diode group} 340 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1000 0 0 {name=Mjdum_a
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 720 970 0 1 {name=ls3a sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 680 1000 0 0 {name=ls3b sig_type=std_logic lab=join_b}
+C {lab_pin.sym} 720 1030 0 1 {name=ls3c sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 720 1000 0 1 {name=ls3d sig_type=std_logic lab=vss}
+T {half-size dummy on vgb} 640 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=Mjdum_b
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 970 0 1 {name=ls4a sig_type=std_logic lab=vgb_s}
+C {lab_pin.sym} 980 1000 0 0 {name=ls4b sig_type=std_logic lab=join_b}
+C {lab_pin.sym} 1020 1030 0 1 {name=ls4c sig_type=std_logic lab=vgb_s}
+C {lab_pin.sym} 1020 1000 0 1 {name=ls4d sig_type=std_logic lab=vss}
+T {half-size dummy on vgb_s} 940 1045 0 0 0.2 0.2 {}
+T {join timer: vgb_s is joined to vgb while precharge is high and again from 0.45 to 0.75 us after it falls} 0 1200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=Mj_up
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1270 0 1 {name=ls5a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1300 0 0 {name=ls5b sig_type=std_logic lab=precharge_b}
+C {lab_pin.sym} 20 1330 0 1 {name=ls5c sig_type=std_logic lab=slow_j}
+C {lab_pin.sym} 20 1300 0 1 {name=ls5d sig_type=std_logic lab=vdd}
+T {charges slow_j to vdd during precharge} -60 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1300 0 0 {name=Rj
+W=0.35
+L=700
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 300 1270 0 0 {name=ls6a sig_type=std_logic lab=slow_j}
+C {lab_pin.sym} 300 1330 0 0 {name=ls6b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1300 0 0 {name=ls6c sig_type=std_logic lab=vss}
+T {0.7 MOhm: with 1 pF the join returns 0.45 to 0.75 us after precharge, just after the gain stage's gate ties} 240 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=Cj model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1270 0 0 {name=ls7a sig_type=std_logic lab=slow_j}
+C {lab_pin.sym} 600 1330 0 0 {name=ls7b sig_type=std_logic lab=vss}
+T {1 pF timing capacitor} 540 1345 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 800 1300 0 0 {name=xj1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 1300 0 0 {name=ls8a sig_type=std_logic lab=slow_j}
+C {lab_pin.sym} 840 1300 0 1 {name=ls8b sig_type=std_logic lab=wait_b}
+C {sky130_stdcells/inv_1.sym} 1000 1300 0 0 {name=xj2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 960 1300 0 0 {name=ls9a sig_type=std_logic lab=wait_b}
+C {lab_pin.sym} 1040 1300 0 1 {name=ls9b sig_type=std_logic lab=wait}
+T {two inverters square the RC ramp} 760 1345 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 1250 1300 0 0 {name=xj3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1190 1280 0 0 {name=ls10a sig_type=std_logic lab=wait}
+C {lab_pin.sym} 1190 1320 0 0 {name=ls10b sig_type=std_logic lab=precharge_b}
+C {lab_pin.sym} 1310 1300 0 1 {name=ls10c sig_type=std_logic lab=join}
+T {join low only between precharge and the timer} 1190 1345 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1500 1300 0 0 {name=xj4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1460 1300 0 0 {name=ls11a sig_type=std_logic lab=join}
+C {lab_pin.sym} 1540 1300 0 1 {name=ls11b sig_type=std_logic lab=join_b}
+T {dummy drive} 1460 1345 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1300 0 0 {name=Cwire_vgb_s
+m=1
+value=15f
+footprint=1206
+device="wire load estimate"}
+C {lab_pin.sym} 1800 1270 0 0 {name=ls12a sig_type=std_logic lab=vgb_s}
+C {lab_pin.sym} 1800 1330 0 0 {name=ls12b sig_type=std_logic lab=vss}
