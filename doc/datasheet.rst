@@ -96,11 +96,12 @@ sequence returns the logic to precharge.
 Electrical characteristics
 --------------------------
 
-All figures in the table are from the CI run of commit 94c7117 (``bash
-.ci/run`` in a clean clone on 8 cores, 1,848 s). Rows with samples give the
-range over the fixed-seed mismatch samples. The flag window is 5.84 dB
-(17.30 to 23.14 dBmV) against 8 dB, and the flag level's noise spread,
-estimated from .noise, is 0.24 to 0.31 dB (1 sigma).
+All figures in the table are from the CI run of commit 3a37c25 (``bash
+.ci/run`` in a clean clone on 8 cores, 4,693 s). Rows with samples give the
+range over the fixed-seed mismatch samples. The flag window is 5.63 dB
+(17.25 to 22.89 dBmV) against 8 dB. The flag level's noise spread,
+estimated from .noise, was 0.24 to 0.31 dB (1 sigma) in the CI run of
+94c7117; it was not worked out again for this run.
 
 .. list-table::
    :header-rows: 1
@@ -115,20 +116,20 @@ estimated from .noise, is 0.24 to 0.31 dB (1 sigma).
    * - Detection time
      - busy after a 20 mV tone starts, margin 4
      - 1.30 us
-     - 1.10 us
+     - 1.00 us
      - 1.60 us
      - at most 8 us
      - schematic, core extracted
    * - Detection time, other supply end
      - at 1.62 and 1.98 V (tt), 1.98 V (ss_cold), 1.62 V (ff_hot)
-     - 1.20 and 1.20 us
-     - 0.80 us
-     - 1.60 us
+     - 1.30 and 1.20 us
+     - 1.10 us
+     - 1.70 us
      - at most 8 us (project rows)
      - schematic, core extracted
    * - Settling time
      - vdet within 10% of its step, 20 mV
-     - 3.77 us
+     - 3.79 us
      - 4.36 us
      - 3.35 us
      - at most 8 us
@@ -138,55 +139,55 @@ estimated from .noise, is 0.24 to 0.31 dB (1 sigma).
      - 3.52 us
      - 4.11 us
      - 2.98 us
-     - within 15% of the transistors (5.54, 5.44, 5.44%)
+     - within 15% of the transistors (5.79, 5.77, 5.89%)
      - model
    * - Output rise
      - 5 to 50 mV
-     - 341 mV
-     - 466 mV
+     - 346 mV
+     - 475 mV
      - 244 mV
      - at least 150 mV
      - schematic, core extracted
    * - Least output step
      - between rising amplitudes, 5 to 50 mV
-     - 2.62 mV
-     - 3.20 mV
-     - 2.04 mV
+     - 2.65 mV
+     - 3.23 mV
+     - 2.05 mV
      - at least 0
      - schematic, core extracted
    * - Ripple
      - 2 degrees I/Q error, 20 and 50 mV, 8 samples, comparator clocked at the end
-     - 0.37 to 0.93%
-     - 0.23 to 0.46%
-     - 0.51 to 1.95%
+     - 0.38 to 0.90%
+     - 0.26 to 0.45%
+     - 0.51 to 1.90%
      - at most 3%
      - schematic, core extracted
    * - Ripple, whole channel
      - 20 mV, clocked throughout
-     - 0.76%
-     - 0.72%
+     - 0.75%
+     - 0.70%
      - 1.51%
      - at most 3% (project row)
      - schematic, core extracted
    * - Flag level
-     - margin 4, 4 samples (ff at 1.62 V: 22.62 to 23.27 dBmV)
-     - 20.17 to 20.75 dBmV
-     - 17.30 to 18.57 dBmV
-     - 22.62 to 23.14 dBmV
+     - margin 4, 4 samples (ff at 1.62 V: 22.73 to 23.13 dBmV)
+     - 20.44 to 20.73 dBmV
+     - 17.25 to 18.42 dBmV
+     - 22.58 to 22.89 dBmV
      - window at most 8 dB; highest at most 24 dBmV (project row)
      - schematic, core extracted
    * - Bias settling
-     - every bias within 1% after enable
-     - 2.64 us
-     - 3.01 us
-     - 2.63 us
-     - at most 2 us (not met)
+     - every bias within 1% after enable (ss_cold at 1.98 V: 1.86 us)
+     - 1.60 us
+     - 1.73 us
+     - 1.52 us
+     - at most 2 us
      - schematic, core extracted
    * - Noise margin
      - margin over rms noise, estimate from .noise
-     - 16.0 sigma
-     - 14.0 sigma
-     - 18.1 sigma
+     - 16.5 sigma
+     - 14.4 sigma
+     - 18.7 sigma
      - at least 6 sigma
      - schematic, core extracted
    * - Gain-stage phase margin
@@ -198,23 +199,23 @@ estimated from .noise, is 0.24 to 0.31 dB (1 sigma).
      - schematic, core extracted
    * - Gain-stage DC-loop phase margin
      -
-     - 93.8 deg
-     - 94.8 deg
-     - 94.0 deg
+     - 98.4 deg
+     - 99.3 deg
+     - 98.7 deg
      - at least 45 deg (project row)
      - schematic, core extracted
    * - Replica-loop phase margin
      - precharge low
-     - 73.6 deg
-     - 68.0 deg
-     - 76.5 deg
+     - 73.4 deg
+     - 68.8 deg
+     - 75.9 deg
      - at least 45 deg
      - schematic, core extracted
    * - Replica-loop phase margin
      - precharge high
-     - 83.7 deg
-     - 79.9 deg
-     - 85.1 deg
+     - 83.4 deg
+     - 80.3 deg
+     - 84.8 deg
      - at least 45 deg (project row)
      - schematic, core extracted
    * - PTAT current after start-up
@@ -226,9 +227,9 @@ estimated from .noise, is 0.24 to 0.31 dB (1 sigma).
      - schematic, core extracted
    * - Gain to the rectifier gate
      - 1.2 MHz, from the source EMF
-     - 4.08
-     - 4.15
-     - 3.96
+     - 4.12
+     - 4.20
+     - 3.97
      - 3.5 to 4.5 (project row)
      - schematic, core extracted
    * - Input short resistance
@@ -240,7 +241,7 @@ estimated from .noise, is 0.24 to 0.31 dB (1 sigma).
      - schematic
    * - Supply current
      - calibrated, clock running, 50 mV tone
-     - 162 uA
+     - 166 uA
      -
      -
      - at most 300 uA at tt
@@ -272,12 +273,12 @@ the analog blocks.
      - RTL
    * - Worst setup slack
      - 10 MHz, slow and fast Liberty, 5% derate
-     - 5.10 ns
+     - 5.40 ns
      - at least 0
      - logic layout
    * - Worst hold slack
      - the same
-     - 0.13 ns
+     - 0.15 ns
      - at least 0
      - logic layout
    * - Detailed-route violations
@@ -295,8 +296,8 @@ Plots
    The whole channel at tt with a 20 mV tone from 17 us. The search runs from
    10.7 to 14.7 us, the held threshold is code 17, and busy rises once, 1.3 us
    after the tone starts, as the DAC drops one step for the hysteresis.
-   Schematic with the core extracted, the CI run of commit 94c7117
-   (``bash .ci/run`` in a clean clone on 8 cores, 1,848 s), channel bench at tt.
+   Schematic with the core extracted, the CI run of commit 3a37c25
+   (``bash .ci/run`` in a clean clone on 8 cores, 4,693 s), channel bench at tt.
 
 .. figure:: sweep.png
 
@@ -314,15 +315,16 @@ Plots
 
    The model's vdet step and settling time against tone amplitude at tt, with
    the flag threshold. Model, ``make sweep-amplitude`` on a fresh clone of
-   commit 94c7117, with its parameters from the block runs of the model bench
-   at tt (doc/model.rst).
+   commit 94c7117, before the fourth bias attempt halved C_f, with its
+   parameters from the block runs of the model bench at tt (doc/model.rst).
 
 .. figure:: sweep_temperature.png
 
    The model's 20 mV step and flag threshold, and its settling time beside
    the transistors' (model bench), from -40 to 105 C at the tt process and
    1.8 V, each point with its parameters from block runs at that temperature.
-   Model, ``make sweep-temperature`` on a fresh clone of commit 94c7117.
+   Model, ``make sweep-temperature`` on a fresh clone of commit 94c7117,
+   before the fourth bias attempt.
 
 .. figure:: rect_core_layout.png
 
@@ -337,13 +339,17 @@ files of the run named, and benches/model_sweep.py the two model plots.
 Limitations of this version
 ---------------------------
 
-Bias settling misses its 2 us limit (3.01 us at ss_cold), after three
-recorded attempts, because the gain stage's gate ties open 2.6 us after enable
-and the step pulls vgb, the replica and the string. The model settles about
+Bias settling meets its 2 us limit at the three corners (1.73 us at
+ss_cold), but in scratch runs with mismatch at ss_cold one sample of four read
+2.005 us, because the rejoin of vgb_s moves vgb by a share of the two bias
+groups' mismatch; that run is not a CI row. The crossed corners have not been
+run again on this version, apart from the slow process at 1.98 V (1.86 us, a
+CI row). The model settles about
 0.2 us before the transistors at every corner, because it leaves out a small
 common-mode move of the rectifier gates and the load's third pole. The flag
-levels at ss_cold carry the simulator's step: sample 2 reads 18.42 dBmV in the
-table and 18.07 to 18.29 dBmV under four tighter step controls, because at
-small overdrive the comparator at ss_cold can be late to trip (design notes,
-Flag trip at ss_cold decided by the step). Every open item is listed in
+levels at ss_cold carry the simulator's step: in the CI run of 94c7117 sample
+2 read 18.42 dBmV and 18.07 to 18.29 dBmV under four tighter step controls,
+because at small overdrive the comparator at ss_cold can be late to trip
+(design notes, Flag trip at ss_cold decided by the step); this version was
+not run under those step controls. Every open item is listed in
 signoff/pending, which each CI run prints.

@@ -409,10 +409,11 @@ Ripple samples at 20 mV read up to 7.8%
    from zero at 10 us, which read the step high (34 to 44 mV at ff_hot)
    instead. Both come from the drift, which the load does not set.
 
-The figures below come from the schematic. Settling is read from bias.txt of
-``signoff sim signoff/wakdet.toml bias --corner CORNER`` against the last
-sample of the 16 us record. The slope over the last microsecond of every node
-was under a tenth of its band.
+The settling figures below come from the bias bench of the CI run of
+3a37c25 (schematic with the core extracted), against the last sample of the
+16 us record; the other rows are from the benches named after the table,
+in runs before the fourth bias attempt.
+vl is not in the bias record (the search-drift rows judge it).
 
 .. list-table::
    :header-rows: 1
@@ -422,37 +423,37 @@ was under a tenth of its band.
      - ss_cold
      - ff_hot
    * - Reference core (pg, ng, nr), ibias_cm, us
-     - 0.29
-     - 0.38
-     - 0.24
+     - 0.34
+     - 0.44
+     - 0.28
    * - vbn, vbp, us
-     - 0.40
-     - 0.90
-     - 1.90
+     - 1.10
+     - 1.10
+     - 1.10
    * - vgb, us
-     - 0.45
-     - 0.84
-     - 1.91
+     - 0.60
+     - 0.66
+     - 0.46
+   * - vgb_s and the rectifier gates, us
+     - 1.60
+     - 1.17
+     - 1.52
+   * - Gain outputs, us
+     - 1.60
+     - 1.44
+     - 1.11
    * - d_rep, us
-     - 0.79
-     - 1.05
+     - 0.82
+     - 0.88
      - 0.77
-   * - rtop, us
-     - 1.90
-     - 1.53
-     - 1.90
-   * - Rectifier gates and gain outputs, us
-     - 1.91
-     - 1.93
-     - 1.92
+   * - rtop and tap12, us
+     - 1.54
+     - 1.45
+     - 1.38
    * - d_sig, us
-     - 0.53
-     - 2.03
-     - 1.92
-   * - vl, us
-     - 4.40
-     - 5.05
-     - 1.92
+     - 0.65
+     - 1.73
+     - 0.50
    * - DAC step (V_L/64), mV
      - 2.76
      - 2.03
@@ -802,8 +803,9 @@ Bias settling, fourth attempt
 
    The bias bench then reads 1.60, 1.73 and 1.52 us at tt, ss_cold and
    ff_hot, and 1.86 us at ss_cold with 1.98 V (``signoff sim
-   signoff/wakdet.toml bias``, schematic); the CI figures with the extracted
-   core are in the datasheet. vgb_s is recorded with the other biases.
+   signoff/wakdet.toml bias``, schematic with the core extracted, the same
+   figures as the CI run of 3a37c25). vgb_s is recorded with the other
+   biases.
 
    Trials that failed, each in a scratch copy of the bias deck: with C_f
    kept at 1.25 pF and the same timing, the gain outputs were still 3.9% off

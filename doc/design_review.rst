@@ -107,21 +107,21 @@ another run.
    * - DR-10
      - A gain half has no DC feedback, so after precharge it drifts to its own level (about 120 mV sigma from the replica at ss_cold) with a 5 to 9 us slow mode, through the search and after it.
      - fatal
-     - Each half's NMOS gate takes its DC from a node f that divides its own output and vbn (15%), low-passed by C_f, so a DC loop of 14 dB holds every output at the replica level and settles in about 1 us while staying 24 to 32 dB down at the IF. The gate ties stay on about 0.7 us past precharge.
+     - Each half's NMOS gate takes its DC from a node f that divides its own output and vbn (15%), low-passed by C_f, so a DC loop of 14 dB holds every output at the replica level and settles in about 1 us while staying 21 to 26 dB down at the IF (C_f halved for the start-up). The gate ties stay on 0.4 to 0.6 us past precharge.
      - Project rows search_drift and quiet_drift (flag bench, whole channel, no tone, 3 corners x 4 samples, at most a quarter of the measured DAC step), drift rows of the drift bench (gain, rectifier and load alone, 3 corners x 4 samples), gain_saturation (least vds - vdsat of the eight gain devices, at least 125 mV, 4 samples) and gain_dc_stability (DC loop phase margin).
-     - Met. Whole channel, no tone, 3 corners x 4 samples: search_drift at most 0.21 steps, quiet_drift at most 0.16 steps. Drift bench: search 0.01 to 0.35 mV, hold 0.0004 to 0.043 mV, each under a quarter step. gain_saturation at least 696 mV; DC-loop phase margin 93.8 degrees at worst.
+     - Met (CI run of 3a37c25). Whole channel, no tone, 3 corners x 4 samples: search_drift at most 0.11 steps, quiet_drift at most 0.16 steps. Drift bench: search 0.005 to 0.36 mV, hold 0.0003 to 0.055 mV, each under a quarter step. gain_saturation at least 665 mV; DC-loop phase margin 98.4 degrees at worst.
    * - DR-11
      - vgb is still charging the coupling and gate capacitance when precharge releases at ss_cold, so the rectifier gates start 9 mV short and the search starts low.
      - serious
-     - A boost mirror adds 2.2 to 3.1 times ibias_rect to vgb for the first 0.15 to 0.22 us after enable, timed by an RC of kit parts and a kit buffer, and the reference starts from a kick on its start-up node. The rectifier gate ties open about 1.4 us after precharge, once the gain outputs have settled.
+     - A boost mirror adds 2.2 to 3.1 times ibias_rect to vgb for the first 0.15 to 0.22 us after enable, timed by an RC of kit parts and a kit buffer, and the reference starts from a kick on its start-up node. The rectifier gate network sits on its own bias vgb_s, split from vgb while the gain stage releases and joined to it again 0.45 to 0.75 us after precharge; the rectifier gate ties open 1.2 to 1.8 us after precharge, once the gain outputs have settled.
      - Locked row bias_settling (bias bench); the channel bench prints vdet minus the code-12 tap just before the search; search_drift.
-     - Not met as bias_settling (see DR-12), in signoff/pending. vdet minus tap12 just before the search: -0.15, -0.05 and -0.16 mV at tt, ss_cold and ff_hot (nominal, channel bench), under a tenth of a step.
+     - Met as bias_settling (see DR-12). vdet minus tap12 just before the search: -0.12, -0.09 and -0.16 mV at tt, ss_cold and ff_hot (nominal, channel bench, CI run of 3a37c25), under a tenth of a step.
    * - DR-12
      - The bias bench missed d_rep, d_sig, the string top and the comparator's bias, and read each final value as the mean of the last 0.5 us of an 8 us record, so a slow tail read early. d_rep was parked at vdd.
      - serious
      - The bench probes 19 bias nodes over 16 us and the measurement takes each final value from three windows at the end, failing when the implied tail exceeds a tenth of the band. d_sig and d_rep are parked at vss behind a header, and vl is preset to tap12 at enable.
      - Locked row bias_settling; unit tests with a slow tail that must fail.
-     - Not met: bias_settling 3.01 us at worst; the gain stage's gate ties open 2.6 us after enable and the step moves vgb, the replica and the string. Three attempts are recorded in the design notes; in signoff/pending.
+     - Met in the fourth attempt (design notes): 1.60, 1.73 and 1.52 us at tt, ss_cold and ff_hot, and 1.86 us at ss_cold with 1.98 V (project row bias_settling_slow_high_supply), CI run of 3a37c25. In scratch runs with mismatch at ss_cold one sample of four read 2.005 us (signoff/pending, bias_settling_mismatch).
    * - DR-13
      - The flag-window budget assumed n*V_T of 27 and 41 mV; the first cut has 32 and 50 mV, so one step of calibration error reached 8 dB.
      - serious
@@ -229,7 +229,7 @@ another run.
      - serious
      - Per-run time table in the README; the quiet rows share the flag records; a flag window per corner; the convergence check as one search-only command bench.
      - The per-run table and the wall time in the README.
-     - The per-run time table is in the README: 13,700 CPU seconds in the CI run of 94c7117, under the 14,400 of 30 minutes on 8 cores, and 30 min 53 s of wall time.
+     - The per-run time table is in the README: 13,700 CPU seconds and 30 min 53 s in the CI run of 94c7117; 36,100 CPU seconds and 78 min 30 s in the CI run of 3a37c25, most of the rise from a slower machine (README); in signoff/pending as ci_time.
    * - DR-31
      - The drift went on after calibration, so at ss_cold two samples raised busy with a 3.5 mV tone.
      - fatal
@@ -241,7 +241,7 @@ another run.
      - serious
      - Six crossed corners in signoff/crossings/wakdet_crossings.toml, which includes the main configuration, so every row of a bench is judged there; the whole-channel rows at the other supply ends (ss_cold at 1.98 V, ff_hot at 1.62 V, tt at both) are project rows in CI.
      - ``make crossings`` (short, gain_op, gain_loop, cm_loop, startup, bias, sweep, comp and noise at each crossed corner, nominal), doc/crossings.rst; the supply-end rows in CI.
-     - Every row holds at every crossed corner except bias_settling (2.33 to 4.13 us), which misses at the locked corners too and is listed in signoff/pending; the supply-end rows are met in the CI run (detection 1.00 to 1.40 us, one rise of busy).
+     - Before the fourth bias attempt every row held at every crossed corner except bias_settling (2.33 to 4.13 us), which missed at the locked corners too. At ss_cold with 1.98 V the replica loop then starved at start-up (design notes); the fix is kept as the project row bias_settling_slow_high_supply, 1.86 us in the CI run of 3a37c25, where the supply-end rows are also met (detection 1.10 to 1.70 us, one rise of busy).
    * - User documents
      - The README called enable low a power-down and allowed an unloaded vdet, and no document required enable low at power-up.
      - serious
