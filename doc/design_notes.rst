@@ -807,6 +807,13 @@ Bias settling, fourth attempt
    figures as the CI run of 3a37c25). vgb_s is recorded with the other
    biases.
 
+   Like the other hold timers, the join timer's 0.7 MOhm conducts while
+   precharge is high, which includes enable low, and the gain stage's timers
+   now have 0.7 MOhm instead of 1 MOhm: about 4.1 uA more at tt in that
+   state (1.8 V over the resistors' nominal values, not simulated), on top of
+   the enable-low current that DR-40 (Design review of the wakdet plan,
+   Review of the drawn and flowed design) counts.
+
    Trials that failed, each in a scratch copy of the bias deck: with C_f
    kept at 1.25 pF and the same timing, the gain outputs were still 3.9% off
    0.4 us after the release and vdet moved 1.3 mV through the search window
