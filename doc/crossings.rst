@@ -114,8 +114,9 @@ bench are left out, because their runs take minutes each.
 Results
 -------
 
-The design was run at commit f7c4691 with ``make crossings``: 54 runs, 48 with
-every row met, 6 with a row missed, none that failed to run. Every figure is
+The circuits of commit 3a37c25 were run with ``make crossings
+CROSSING_JOBS=6``: 54 runs, all with every row met, none that failed
+to run. Every figure is
 from the schematic with estimated wire loads, and the rectifier core is
 simulated from its extraction.
 
@@ -165,12 +166,12 @@ simulated from its extraction.
      - all rows met
      - all rows met
    * - bias
-     - bias_settling missed, 4.13 us
-     - bias_settling missed, 2.95 us
-     - bias_settling missed, 2.33 us
-     - bias_settling missed, 3.16 us
-     - bias_settling missed, 2.95 us
-     - bias_settling missed, 2.45 us
+     - bias_settling met, 1.86 us
+     - bias_settling met, 1.80 us
+     - bias_settling met, 1.49 us
+     - bias_settling met, 1.51 us
+     - bias_settling met, 1.99 us
+     - bias_settling met, 1.16 us
    * - sweep
      - all rows met
      - all rows met
@@ -203,38 +204,43 @@ The tightest figures over the six crossed corners are the following.
      - Greatest
      - Limit
    * - gain_to_gate
-     - 3.88
-     - 4.25
+     - 3.87
+     - 4.30
      - 3.5 to 4.5
    * - range
      - 219 mV
-     - 546 mV
+     - 556 mV
      - at least 150 mV
    * - conversion
-     - 0.92
+     - 0.98
      - 1.00
      - at least 0.8
    * - cm_stability
-     - 63.1 deg
-     - 84.4 deg
+     - 62.7 deg
+     - 84.3 deg
      - at least 45 deg
    * - startup
      - 1.15 uA
      - 2.11 uA
      - at least 0.5 uA
    * - noise_margin
-     - 14.0 sigma
-     - 18.4 sigma
+     - 14.2 sigma
+     - 19.1 sigma
      - at least 6 sigma
 
 Bias settling
 -------------
 
-bias_settling misses at every crossed corner, as it does at the locked ones
-(2.64, 3.01 and 2.63 us at tt, ss_cold and ff_hot), and the slowest node is
-tap12 at all six. The gain stage's gate ties open about 2.6 us after enable,
-and the step pulls vgb, the replica current and the string. The worst case is
-the slow process at 1.98 V (4.13 us), where vgb itself settles only after
-3.1 us. The row stays in signoff/pending, and the crossed corners are listed
-there with it. Every other row of these benches holds at all six corners, so
-no block stops working at a crossing.
+bias_settling holds at every crossed corner. The tightest is the fast
+process, hot, at 1.98 V with the passives high (ff_hot_rc_high, 1.99 us, the
+string last), so it has only 14 ns to spare; the slow process at 1.98 V reads
+1.86 us and is kept as the CI row bias_settling_slow_high_supply. Before the
+fourth bias attempt the row missed at all six (2.33 to 4.13 us, commit
+f7c4691), from the gain stage's releases reaching vgb through C_c. On the
+way to that attempt, the slow process at 1.98 V showed that the replica
+loop's error amplifier, with its tail on vbn, starved at start-up (3.36 us);
+its tail now takes the PTAT diode (design notes, Replica loop starved at
+start-up). The bias bench's row at 1.98 V also ran at every crossing, as the
+crossed configuration includes the main one: 1.47 to 1.99 us. Every other
+row of these benches holds at all six corners, so no block stops working at
+a crossing.

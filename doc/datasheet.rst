@@ -342,9 +342,9 @@ Limitations of this version
 Bias settling meets its 2 us limit at the three corners (1.73 us at
 ss_cold), but in scratch runs with mismatch at ss_cold one sample of four read
 2.005 us, because the rejoin of vgb_s moves vgb by a share of the two bias
-groups' mismatch; that run is not a CI row. The crossed corners have not been
-run again on this version, apart from the slow process at 1.98 V (1.86 us, a
-CI row). The model settles about
+groups' mismatch; that run is not a CI row. At the six crossed corners it holds, with
+14 ns to spare at the fast process, hot, 1.98 V and the passives high
+(doc/crossings.rst). The model settles about
 0.2 us before the transistors at every corner, because it leaves out a small
 common-mode move of the rectifier gates and the load's third pole. The flag
 levels at ss_cold carry the simulator's step: in the CI run of 94c7117 sample

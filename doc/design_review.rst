@@ -241,7 +241,7 @@ another run.
      - serious
      - Six crossed corners in signoff/crossings/wakdet_crossings.toml, which includes the main configuration, so every row of a bench is judged there; the whole-channel rows at the other supply ends (ss_cold at 1.98 V, ff_hot at 1.62 V, tt at both) are project rows in CI.
      - ``make crossings`` (short, gain_op, gain_loop, cm_loop, startup, bias, sweep, comp and noise at each crossed corner, nominal), doc/crossings.rst; the supply-end rows in CI.
-     - Before the fourth bias attempt every row held at every crossed corner except bias_settling (2.33 to 4.13 us), which missed at the locked corners too. At ss_cold with 1.98 V the replica loop then starved at start-up (design notes); the fix is kept as the project row bias_settling_slow_high_supply, 1.86 us in the CI run of 3a37c25, where the supply-end rows are also met (detection 1.10 to 1.70 us, one rise of busy).
+     - ``make crossings`` on the circuits of 3a37c25: every row of the nine benches holds at all six crossed corners; bias_settling reads 1.16 to 1.99 us. Before the fourth bias attempt every row held except bias_settling (2.33 to 4.13 us), which missed at the locked corners too. At ss_cold with 1.98 V the replica loop then starved at start-up (design notes); the fix is kept as the project row bias_settling_slow_high_supply, 1.86 us in the CI run of 3a37c25, where the supply-end rows are also met (detection 1.10 to 1.70 us, one rise of busy).
    * - User documents
      - The README called enable low a power-down and allowed an unloaded vdet, and no document required enable low at power-up.
      - serious

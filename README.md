@@ -54,8 +54,9 @@ KLayout and Magic, LVS, extraction, and the signal-to-replica ratio over 3
 corners x 8 samples). The flag window, the goal flag_window_db, is 5.63 dB
 (17.25 to 22.89 dBmV) against 8 dB, with 2.37 dB to spare. The open items of
 signoff/pending are project rows outside the specification's limits: bias
-settling in mismatch samples and at the crossed corners, the CI time, and the
-step dependence of one flag level.
+settling in mismatch samples, the CI time, and the step dependence of the
+ss_cold flag levels. `make crossings` on the same circuits met every row at
+the six crossed corners (doc/crossings.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
