@@ -16,7 +16,7 @@ C {iopin.sym} -900 -280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -900 -240 0 0 {name=p9 lab=vss}
 T {The inverter gates are biased apart and AC coupled from the virtual ground x, so the stage keeps headroom at 1.62 V and -40 C.} -900 -250 0 0 0.25 0.25 {}
 T {Each NMOS gate takes its DC from f through Rbn, and f carries 15% of the output over vbn through Rfb and Ra, low-passed by C_f.} -900 -220 0 0 0.25 0.25 {}
-T {That DC loop holds each output at the replica level and settles in about 1 us; at 1.2 MHz its gain is under -24 dB.} -900 -190 0 0 0.25 0.25 {}
+T {That DC loop holds each output at the replica level and settles in about 1 us; at 1.2 MHz its gain is under -20 dB (C_f halved for the start-up).} -900 -190 0 0 0.25 0.25 {}
 T {While precharge is high, x and the output are tied to the input. The gate ties stay on until hold falls, 0.4 to 0.6 us later,} -900 -160 0 0 0.25 0.25 {}
 T {so the output step at release settles with the gates tied and only the small charge of the gate ties remains.} -900 -130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 350 0 0 {name=Mpre_inv_p

@@ -405,7 +405,7 @@ C {lab_pin.sym} 420 970 0 1 {name=ls2a sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 380 1000 0 0 {name=ls2b sig_type=std_logic lab=join}
 C {lab_pin.sym} 420 1030 0 1 {name=ls2c sig_type=std_logic lab=vgb_s}
 C {lab_pin.sym} 420 1000 0 1 {name=ls2d sig_type=std_logic lab=vss}
-T {about 1 kOhm against the 30 kOhm of either diode group} 340 1045 0 0 0.2 0.2 {}
+T {under 1 kOhm on, against about 14 kOhm (1/gm) of either diode group at tt} 340 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1000 0 0 {name=Mjdum_a
 W=1
 L=0.15
